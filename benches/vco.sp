@@ -1,0 +1,153 @@
+SSCG VCO tuning bench: coil, VCO and divider load, every band code at five control voltages
+
+* A bench source feeds the 100 uA reference. The bias block in its place gives the same
+* table within 0.1 MHz at tt, but makes the sweep four times slower.
+.param code=8 vctrl_cv=85
+vdd vdd 0 {vdd}
+iref vdd ibias 100u
+vtune vctrl 0 {vctrl_cv/100}
+
+xcoil tp tn vdd coil
+xvco tp tn vctrl band15 band14 band13 band12 band11 band10 band9 band8 band7 band6 band5 band4
++ band3 band2 band1 band0 ibias vdd 0 vco
+
+* divide-by-2 clock input, estimated until that block is drawn
+cload_div2_p tp 0 30f
+cload_div2_n tn 0 30f
+
+* start-up kick, 0.2 pC into one side
+ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)
+
+* thermometer code, band0 first
+vband0 band0 0 {code > 0 ? vdd : 0}
+vband1 band1 0 {code > 1 ? vdd : 0}
+vband2 band2 0 {code > 2 ? vdd : 0}
+vband3 band3 0 {code > 3 ? vdd : 0}
+vband4 band4 0 {code > 4 ? vdd : 0}
+vband5 band5 0 {code > 5 ? vdd : 0}
+vband6 band6 0 {code > 6 ? vdd : 0}
+vband7 band7 0 {code > 7 ? vdd : 0}
+vband8 band8 0 {code > 8 ? vdd : 0}
+vband9 band9 0 {code > 9 ? vdd : 0}
+vband10 band10 0 {code > 10 ? vdd : 0}
+vband11 band11 0 {code > 11 ? vdd : 0}
+vband12 band12 0 {code > 12 ? vdd : 0}
+vband13 band13 0 {code > 13 ? vdd : 0}
+vband14 band14 0 {code > 14 ? vdd : 0}
+vband15 band15 0 {code > 15 ? vdd : 0}
+
+.control
+set num_threads=1
+save tp tn vdd#branch
+
+* result table, freq[5*code + voltage index] in GHz
+* amp_band_min_v is the least swing over the points that fall inside 3.12 to 3.28 GHz, and
+* idd_ma includes the 100 uA reference.
+setplot new
+set table = $curplot
+let freq = vector(85) * 0
+let amp = 0
+let amp_band_min_v = 1e9
+let idd_ma = 0
+let idx = 0
+
+* Each point starts from the operating point and is measured over 20 cycles from 5 ns,
+* after the amplitude has settled. A failed measure leaves 0 in the table.
+foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16
+  foreach v 045 055 085 115 125
+    alterparam code = $c
+    alterparam vctrl_cv = $v
+    reset
+    tran 6p 13n 0 6p
+    set run = $curplot
+    let vd = v(tp) - v(tn)
+    let t1 = 0
+    let t2 = 0
+    meas tran t1 when vd=0 rise=1 td=5n
+    meas tran t2 when vd=0 rise=21 td=5n
+    let fghz = 0
+    if t2 > t1
+      let fghz = 20 / (t2 - t1) / 1e9
+    end
+    let vmax = 0
+    let vmin = 0
+    let idd = 0
+    meas tran vmax max v(tp) from=5n to=13n
+    meas tran vmin min v(tp) from=5n to=13n
+    meas tran idd avg i(vdd) from=5n to=13n
+    let swing = (vmax - vmin) / 2
+    let supply = -1000 * idd
+    set fs = "$&fghz"
+    set ss = "$&swing"
+    set is = "$&supply"
+    set vl = _v$v
+    echo "f_c$c$vl = $fs"
+    setplot $table
+    let freq[idx] = $fs
+    if idx = 42
+      let amp = $ss
+      let idd_ma = $is
+    end
+    if $fs >= 3.12 and $fs <= 3.28 and $ss < amp_band_min_v
+      let amp_band_min_v = $ss
+    end
+    let idx = idx + 1
+    destroy $run
+  end
+end
+
+* band edges
+let fmin_ghz = freq[80]
+let fmax_ghz = freq[4]
+
+* A point that did not oscillate fails every row.
+let failed_points = 0
+let k = 0
+while k < 85
+  if freq[k] <= 0
+    let failed_points = failed_points + 1
+  end
+  let k = k + 1
+end
+
+* overlap of adjacent bands, over the window and over 0.55 to 1.15 V
+let overlap_pct = 1e9
+let spread_overlap_mhz = 1e9
+let k = 0
+while k < 16
+  let low = 5 * k
+  let high = 5 * (k + 1)
+  let step = freq[low + 2] - freq[high + 2]
+  let pct = -1e9
+  if step > 0
+    let pct = 100 * (freq[high + 4] - freq[low]) / step
+  end
+  let mhz = 1000 * (freq[high + 3] - freq[low + 1])
+  if pct < overlap_pct
+    let overlap_pct = pct
+  end
+  if mhz < spread_overlap_mhz
+    let spread_overlap_mhz = mhz
+  end
+  let k = k + 1
+end
+let kvco_mhz_per_v = 1000 * (freq[43] - freq[41]) / 0.6
+let amp_v = amp
+if failed_points > 0
+  let fmin_ghz = 99
+  let fmax_ghz = 0
+  let overlap_pct = -1e9
+  let spread_overlap_mhz = -1e9
+end
+
+echo "failed_points = $&failed_points"
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_pct = $&overlap_pct"
+echo "spread_overlap_mhz = $&spread_overlap_mhz"
+echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+echo "amp_v = $&amp_v"
+echo "amp_band_min_v = $&amp_band_min_v"
+echo "idd_ma = $&idd_ma"
+.endc
+.end

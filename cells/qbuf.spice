@@ -1,0 +1,84 @@
+* CML-to-CMOS buffer for one 1.6 GHz phase
+
+* We run two mirror amplifiers of opposite sense into two inverter chains (a
+* and b) that are tied by cross-coupled keepers. Every output edge then has
+* one mirrored and one direct amplifier edge behind it, so the mirror delay
+* does not skew the duty cycle, and inp and inn see the same load.
+.subckt qbuf inp inn out ibias vdd vss
+
+* input pairs
+* w=4: an offset of 8 mV costs under 0.5 ps on the 20 mV/ps input edge
+xm1 mirror_a inp common_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 amp_a inn common_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 mirror_b inn common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 amp_b inp common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tails, 150 uA each from three ibias_cml units
+* mult matches m so that the kit scales the mismatch of the three units
+xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 common_b ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror loads
+* low threshold keeps the input pairs out of triode, l=0.35 is the lvt minimum
+xm7 mirror_a mirror_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm8 amp_a mirror_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm9 mirror_b mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xm10 amp_b mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* AC coupling into self-biased first inverters
+* The amplifier output sits a threshold below vdd and moves with the corner,
+* so it is coupled through 72 fF and each first inverter is held at its own
+* trip point by a 10 kohm feedback resistor. Its own threshold offset then
+* drops out, which matters because a narrow nfet matches poorly in this kit.
+xcca amp_a gate_a sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xccb amp_b gate_b sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrfa stage1_a gate_a vss sky130_fd_pr__res_high_po_0p35 l=10
+xrfb stage1_b gate_b vss sky130_fd_pr__res_high_po_0p35 l=10
+
+* chain a
+* nfets no narrower than 2.5 um, below that their threshold mismatch dominates
+xm13 stage1_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm14 stage1_a gate_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xm15 stage2_a stage1_a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xm16 stage2_a stage1_a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm17 stage3_a stage2_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm18 stage3_a stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* output: fan-out of about 1.5 into 50 fF
+xm25 out stage3_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm26 out stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* chain b
+* It stops at stage3_b, as a lighter end lets the keepers pull chain a harder.
+xm19 stage1_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm20 stage1_b gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xm21 stage2_b stage1_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xm22 stage2_b stage1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm23 stage3_b stage2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm24 stage3_b stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* keepers
+* a quarter of the driver, enough to align the a and b edges without a stall
+xm27 stage2_b stage2_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xm28 stage2_b stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm29 stage2_a stage2_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xm30 stage2_a stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm31 stage3_b stage3_a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xm32 stage3_b stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm33 stage3_a stage3_b vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xm34 stage3_a stage3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wiring
+cw_amp_a amp_a vss 2f
+cw_mirror_a mirror_a vss 1f
+cw_gate_a gate_a vss 1f
+cw_stage1_a stage1_a vss 1f
+cw_stage2_a stage2_a vss 1f
+cw_stage3_a stage3_a vss 2f
+cw_amp_b amp_b vss 2f
+cw_mirror_b mirror_b vss 1f
+cw_gate_b gate_b vss 1f
+cw_stage1_b stage1_b vss 1f
+cw_stage2_b stage2_b vss 1f
+cw_stage3_b stage3_b vss 2f
+cw_out out vss 3f
+.ends qbuf

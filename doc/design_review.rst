@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was read before any circuit work by reviewers who had no part in it,
+each working concrete cases through it by hand. The table keeps each finding,
+its fix and what covers it now. A later reading of the plan added the cases in
+the second table. Where a row says it waits, the part that would cover it is not
+built yet and the row stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band nearest 3.200 GHz at 0.85 V can sit 17.6 MHz high, so its floor
+       at 0.45 V is above 3.184 GHz and the down-spread rails vctrl.
+     - high
+     - Adjacent bands overlap by at least 24 MHz between 0.55 and 1.15 V at
+       every corner (Kvco near 100 MHz/V). The search aims at the centre of the
+       spread when spread is on, and the Kvco counts move the band once if
+       3.184 and 3.200 GHz do not both fit.
+     - ``vco`` bench, ``spread_overlap_mhz`` held by a goal at every corner.
+       The forced worst alignment in the model and the half-step band grid in
+       the logic bench wait for the model and the sequencer.
+   * - 2
+     - With bypass toggling, the fourth 2/3 cell keeps running while bypassed
+       and rejoins half a cycle off, so 16, 15, 17 comes out 8 short.
+     - high
+     - The fourth cell is held at the start of its cycle while bypassed.
+     - ``mmd`` bench: count_errors over a stored sequence with 16, 15, 17 and
+       16, 15, 14, 17. The ten transistor cycles with the MASH active wait for
+       the spread run of the ``loop`` bench.
+   * - 3
+     - A VCO that never starts or stops leaves the logic frozen with lock high
+       or calibration pending for ever.
+     - high
+     - A reference-domain watchdog raises ``no_clock``, forces lock low and
+       retries start-up. A count difference under 10 is a calibration failure.
+     - Waits for the sequencer, lock detector and logic bench.
+   * - 4
+     - The enable register sat in the clk_div domain, so the write that starts
+       the VCO needed the VCO's own clock.
+     - high
+     - Registers are static configuration in the sck domain and drive the bias
+       and pump enables directly. Reset values start and lock the IP.
+     - Waits for the register block and the Icarus power-up case.
+   * - 5
+     - Comparing the window count with the sum of issued ratios slips a whole
+       ratio whenever a window edge is caught a cycle early, so loss of lock is
+       declared every few microseconds with spread on.
+     - high
+     - The expected count comes from the programmed mean ratio.
+     - Waits for the lock detector. See also cases 1 and 2 of the second table,
+       which reopen this fix.
+   * - 6
+     - 2620 LSB in 1600 cycles is not a whole step. A step of 1 gives 3052 ppm,
+       a step of 2 gives 6104 ppm.
+     - medium
+     - Eight extra fraction bits and a step of 419/256 LSB, with the turn
+       counted: period 3200 cycles, depth 4997 ppm.
+     - ``tb/tb_spread.sv`` checks the period and both extremes over two periods.
+   * - 7
+     - With only vctrl exposed, R3 and C3 became a shunt branch, 276 ohm from
+       pump to VCO at 100 MHz.
+     - medium
+     - The filter has the nodes vcp, vzero and vctrl. The pump drives vcp, the
+       VCO sees vctrl after R3, and the dump buffer follows vcp.
+     - ``filter`` bench (AC): transimpedance at 100 MHz and the R3C3 pole.
+   * - 8
+     - Closing the loop at an arbitrary phase with a local gain down to 0.4 of
+       mid-window stretched settling to 14 us.
+     - medium
+     - The loop closes by restarting the MMD on a reference edge. Settling is
+       budgeted at 6 us.
+     - The settling run of the ``loop`` bench closes from preset with a 100 ps
+       phase error. Lock from reset waits for the model.
+   * - 9
+     - The CI critical path was about an hour, not 30 minutes.
+     - medium
+     - The whole-transistor run is used only if it fits 30 minutes a corner,
+       otherwise the two-run form.
+     - The ``loop`` bench prints ``transistor_cpu_s_per_us`` at every corner.
+   * - 10
+     - TSPC counter stages lose the count while it is read, up to 2.6 us, at
+       125 C.
+     - medium
+     - Every stage that holds the count is static.
+     - ``counter`` bench: stop after a known count, read it 3 us later, at
+       every corner including ss_hot.
+   * - 11
+     - 5000 ppm triangle spread gives only 8.8 dB at the 1.6 GHz phases.
+     - note
+     - The reduction is judged at 3.2 GHz and reported at the phases.
+     - Waits for the model.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With spread off, a VCO that drifts until vctrl saturates at 3.195 GHz
+       counts 4090 against 4096. Loss needs an error beyond 8 counts, so lock
+       stays high while cycles slip. Initial lock at 4 counts is 977 ppm.
+     - high
+     - The lock detector gets a cycle-slip check: a running difference of
+       reference and divided edges, never cleared between windows, declares
+       loss when it moves by more than two.
+     - Waits for the lock detector. The rule is in its pending row, with a
+       test that saturates vctrl.
+   * - 2
+     - The expected count from the programmed mean ratio (15.96) is wrong
+       before spread starts (ratio 16) and near the triangle's turn, where two
+       windows count about 4077 against 4086, so a healthy loop is declared
+       lost.
+     - high
+     - The expected count is the sum of the ratios applied to the MMD during
+       the same window, the integer ratio before spread included.
+     - Waits for the lock detector. Its test runs every window alignment over
+       several triangle periods.
+   * - 3
+     - While the filter is preset for the Kvco counts, the PFD still drives the
+       pump, which can push 400 uA against a preset buffer sized for 170 uA and
+       shift the measured Kvco.
+     - medium
+     - The PFD has a reset input. The sequencer holds it while preset is on, so
+       both pump currents go to the dump branch, and releases it with the MMD
+       restart.
+     - ``preset`` bench: bias, PFD in reset, pump and filter on transistors
+       with the reference running, error at 300 ns for the 0.55 and 1.15 V
+       taps.

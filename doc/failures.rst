@@ -1,0 +1,127 @@
+Design failures
+===============
+
+Each entry is a failure met while the first loop was built: what was seen, why,
+and what was changed.
+
+Bias
+----
+
+Preset buffer stuck at vdd
+  The mirror polarity of both OTAs was reversed. The source and sink mirrors were
+  moved to the other branch.
+
+Long PMOS mirrors carried almost no current at 1 V of gate drive
+  The pfet_01v8 threshold at long length is close to 1 V in the kit's models.
+  Every analog PMOS in the bias block is now pfet_01v8_lvt.
+
+Preset buffer could not cover 0.52 to 1.21 V
+  Neither an NMOS nor a PMOS input pair alone covers the taps at every corner.
+  Two OTAs with complementary input pairs now work in parallel.
+
+6 to 8 mV of systematic offset at the 0.55 V tap
+  Plain mirrors. Low-voltage cascode mirrors replaced them, and the cascode bias
+  diodes were resized after the first version left the mirrors in triode with a
+  loop gain of about 160.
+
+Falling tap change took 328 ns at ss_hot
+  Near 0.55 V only the PMOS half works, and its Gm was low. Cross-coupled loads
+  and 20 pF on the output brought it under 300 ns and saved about 190 uW.
+
+VCO
+---
+
+First tank ran at 5.5 GHz
+  A 2 nH coil needs about 2.5 pF a side, and the devices gave 0.8 pF. 0.8 pF of
+  fixed MIM was added across the tank.
+
+Kvco of 198 MHz/V, flat at the ends of the window
+  One gate bias for every varactor gives a narrow C-V step. The varactors were
+  split into two smaller groups biased at 0.87 and 0.65 of vdd.
+
+fmin of 3.134 GHz at ff_cold
+  MIM is most of the tank capacitance, so the frequency moves by +5.8 % at
+  ff_cold and -5 % at ss_hot. The range at tt was placed at 2.90 to 3.48 GHz.
+
+Swing of 0.38 V at ss_hot
+  A 24 um cross-coupled pair left too little loop gain there. The pair was
+  widened to 36 um.
+
+Band 8 at 3.16 GHz with sixteen equal elements
+  The frequency step grows with the cube of frequency. The first eight elements
+  were made smaller and the last eight larger, then tapered, because the largest
+  steps fell where the varactor gain is lowest and left 23.3 MHz of overlap at the
+  slow, cold crossing.
+
+Swing lost in the band bank's bias resistors
+  20 kohm from the open switches to their bias cost 4 to 7 % of the swing. They
+  are 78 kohm now.
+
+MMD
+---
+
+Extra divided edges at ss_hot in swallowing periods
+  The loop from the gated clock through a0 and m1 back into cell 0 took 535 of
+  625 ps, so cell 0 saw m1 twice. Cell 1's flop now gives m1 directly, restart is
+  a single forcing device with nothing in series, and the loop takes 220 ps.
+
+First period after restart was 17, not 16
+  The static load register took 0.6 ns to drop the value held during restart.
+  Its slave and clock drivers were widened and a third synchronizer stage opens
+  the clock two periods after release.
+
+Stimulus from an XSPICE file source ran 50 % slower
+  The file source forces trtol to 1. The bench now sets PWL sources from a
+  rawfile written by its stimulus script.
+
+PFD and pump
+------------
+
+PMOS steering switches dropped 0.31 V and switched slowly
+  The regular PMOS threshold is close to 1 V in the kit's models. The switches
+  are pfet_01v8_lvt (whose least length is 0.35 um).
+
+Dump node 136 mV below vcp at 1.25 V at ss_hot
+  The regular PMOS mirror load of the dump buffer pushed its input pair into
+  triode. Low-threshold loads fixed it.
+
++4.8 fC at zero phase error
+  Slow edges on up and dnb, with PMOS and NMOS switches turning at different
+  points of the swing. Tapered 8 and 16 um PFD drivers brought it to 0.3 fC.
+
+200 ps charge spread from 26 to 51 fC in a mismatch sample
+  The up and down mismatch current flowed through the single-stage buffer's output
+  resistance and put the dump node 40 to 55 mV off vcp. A two-stage buffer, one
+  shared cascode a side and larger mirror units give 37 to 42 fC.
+
+Shortest up or down pulse of 330 to 376 ps
+  Three delay inverters and a slow NOR pull-up in the reset path. The extra delay
+  was removed and the NORs upsized, leaving about 150 ps of reset delay.
+
+Filter pole at 16.6 MHz, and C3 counted twice
+  C3 is 1.2 pF including the VCO's input, which the VCO's own AC run puts at about
+  0.5 pF at 0.85 V. The MIM part of C3 is now 0.7 pF and the filter bench loads
+  vctrl with the VCO itself. The R3 and C3 pole of the plan's values is 16.6 MHz.
+
+Logic
+-----
+
+Outputs changed 1.03 ns after the divided clock in co-simulation
+  d_cosim delays its outputs by 1 ns unless told otherwise. The model line sets
+  ``delay=20p``.
+
+Every sample flagged unknown in the testbench
+  ``$isunknown`` on a 5-bit concatenation returns 1 in Icarus 13. The bench tests
+  the reduction XOR for X instead.
+
+Co-simulation image not found from a bench folder
+  ngspice does not expand environment variables in a deck, and ivlng opens its
+  image relative to the working folder. The check deck searches the sourcepath,
+  and the loop bench gives the image by its absolute path.
+
+Loop bench
+----------
+
+Transient stopped at 125 ns with "timestep too small"
+  A 100 MHz reference with 50 ps edges and a 20 ps step limit put two breakpoints
+  a rounding error apart at the 13th edge. The reference now has 40 ps edges.
