@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 COSIM := build/cosim/spread_cosim.vvp
 
-.PHONY: all cosim loop test pytest logic signoff lock clean
+.PHONY: all cosim loop test pytest logic signoff plots lock clean
 
 all: loop
 
@@ -33,6 +33,10 @@ signoff: cosim
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# document plots from the last whole run
+plots:
+	$(PYTHON) -m model.plots build/signoff/sscg doc/plots
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

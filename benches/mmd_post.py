@@ -8,31 +8,13 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from model import measure  # noqa: E402
+from mmd_stimulus import read_sequence  # noqa: E402
 
 SEQUENCE = "tests/cases/mmd_sequence.txt"
 WAVES = "mmd_waves.txt"
 
 # Divided edges in the first 5 ns are the start-up of the bench, not the MMD.
 SETTLE = 5e-9
-
-
-def read_sequence(path):
-    ratios = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text:
-                continue
-            try:
-                ratio = int(text)
-            except ValueError:
-                raise ValueError(f"{path}:{number}: not a ratio: {text!r}") from None
-            if not 8 <= ratio <= 31:
-                raise ValueError(f"{path}:{number}: ratio {ratio} is outside 8 to 31")
-            ratios.append(ratio)
-    if not ratios:
-        raise ValueError(f"{path}: no ratios")
-    return ratios
 
 
 def main():

@@ -36,8 +36,9 @@ Findings on the plan
      - high
      - The fourth cell is held at the start of its cycle while bypassed.
      - ``mmd`` bench: count_errors over a stored sequence with 16, 15, 17 and
-       16, 15, 14, 17. The ten transistor cycles with the MASH active wait for
-       the spread run of the ``loop`` bench.
+       16, 15, 14, 17, 12 and 19. The ``loop`` bench also runs ten cycles on
+       transistors with the MASH at the bottom of the spread and checks every
+       period's count against the ratio loaded for it.
    * - 3
      - A VCO that never starts or stops leaves the logic frozen with lock high
        or calibration pending for ever.
@@ -88,6 +89,7 @@ Findings on the plan
      - The whole-transistor run is used only if it fits 30 minutes a corner,
        otherwise the two-run form.
      - The ``loop`` bench prints ``transistor_cpu_s_per_us`` at every corner.
+       At tt it is about 3700 s a microsecond, so the two-run form is used.
    * - 10
      - TSPC counter stages lose the count while it is read, up to 2.6 us, at
        125 C.

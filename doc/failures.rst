@@ -74,6 +74,51 @@ Stimulus from an XSPICE file source ran 50 % slower
   The file source forces trtol to 1. The bench now sets PWL sources from a
   rawfile written by its stimulus script.
 
+Divide-by-2 and quadrature buffers
+----------------------------------
+
+Divider stuck at balance
+  The first pairs (w=6 and 8) had a loop gain below one with their sources 0.5 to
+  0.9 V up, and the tail node sat at 0.16 to 0.28 V. The pairs were widened to
+  w=20 (track, clock) and w=16 (hold), and the clock gates were raised to 1.2 V.
+
+53 to 54 % duty from a mirror-load buffer
+  The mirror delay sends rising and falling edges along different paths. Each
+  buffer now has two amplifiers of opposite sense feeding two inverter chains
+  tied by cross-coupled keepers, on stages 2 and 3 at about a quarter of the
+  driver, because keepers on the first stage made a 116 ps stage and 8.9 degrees
+  of phase error in mismatch.
+
+Narrow devices dominated mismatch
+  sigma Vt was 19 mV at w=1.5 l=0.15 against about 4 mV at w=6. Timing-path NMOS
+  are at least 2.5 um wide, and the first inverter sits at its own trip point
+  through a 10 kohm feedback resistor instead of against a replica.
+
+Multi-unit tails drew one unit's mismatch
+  The kit scales mismatch by sqrt(l w mult), not by m. Tails carry mult=k beside
+  m=k.
+
+Phases took 15 ns to settle
+  An .ic on ip and in charged the buffers' coupling capacitors away from their
+  mean. The bench starts from the balanced operating point and picks the
+  divider's state with a 100 ps, 200 uA pull on ip.
+
+Frequency counter
+-----------------
+
+First window cycle lost at ss_hot
+  The first retiming flop sampled gate on the rising edge of ck and the second on
+  the falling edge, and half a period did not cover the first flop's delay and
+  the second's setup. Both flops now sample on the falling edge.
+
+Pass-gate flop with keepers stuck at 0.6 V
+  The keeper (l=0.6 um) was too strong for the pass gate. The stages are C2MOS
+  with clocked keepers.
+
+Count read as 0 in the bench
+  ``>`` inside a ``let`` of the control block is taken as output redirection. The
+  bench uses ``gt``.
+
 PFD and pump
 ------------
 

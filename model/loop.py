@@ -146,7 +146,7 @@ def vco_deck(corner, code, voltages):
             "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + band_sources(code, vdd)
             + "vcontrol vctrl 0 0.85\n"
-            f".ic v(tp)={vdd + 0.15} v(tn)={vdd - 0.15}\n"
+            "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
             ".control\n"
             f"foreach vc {sweep}\n"
             "  alter vcontrol dc=$vc\n"
@@ -338,16 +338,27 @@ def transistor_deck(corner, tuning, vlock, trim, timing, label, mash=False):
             + reference
             + "rreference refsource ref 50\n"
             f"vreset reset 0 pwl(0 {vdd} {reset_release} {vdd} {reset_release + 40e-12} 0)\n"
-            "vpreset pre_en 0 0\n"
+            f"vpreset pre_en 0 pwl(0 {vdd} 20p {vdd} 60p 0)\n"
             + trim_sources(trim, vdd)
             + "xpfd ref div reset up upb dn dnb vdd 0 pfd\n"
             "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
-            "xfilter vcp vzero vctrl vpre pre_en vdd 0 lf\n"
-            f".ic v(tp)={vdd + 0.15} v(tn)={vdd - 0.15} v(vcp)={vlock:.6f} v(vzero)={vlock:.6f} v(vctrl)={vlock:.6f}\n"
+            "* the preset switches hold the filter at the lock voltage through the operating point\n"
+            f"vpresetlevel presetlevel 0 {vlock:.6f}\n"
+            "xfilter vcp vzero vctrl presetlevel pre_en vdd 0 lf\n"
+            "* start-up kick into the tank\n"
+            "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
             ".control\n"
             f"tran 6p {stop} 0 6p\n"
             f"wrdata {label}.txt v(tp) v(tn) v(div) v(ref) v(vctrl) v(vcp) v(p3) v(p2) v(p1) v(p0) v(bypass)\n"
             ".endc\n.end\n")
+
+
+def check_preset(waves, vlock, label):
+    """The run must start from the preset voltages, which a failed operating point drops."""
+    start = float(column(waves, "vctrl")[0])
+    if abs(start - vlock) > 5e-3:
+        raise BenchError(f"{label} started with vctrl at {start:.3f} V instead of the preset {vlock:.3f} V "
+                         "(the operating point did not converge, so the initial conditions were not applied)")
 
 
 def divided_edges(corner, waves, after_s):
@@ -365,6 +376,7 @@ def free_run(corner, tuning, vlock, trim):
     stop = MMD_RELEASE_S + 4e-9
     corner.run("free_run", transistor_deck(corner, tuning, vlock, trim, (MMD_RELEASE_S, stop, None, stop), "free_run"))
     waves = corner.waves("free_run.txt")
+    check_preset(waves, vlock, "the free run")
     edges = divided_edges(corner, waves, MMD_RELEASE_S)
     if edges.size < 1:
         raise BenchError("the MMD gave no divided edge within 4 ns of its release")
@@ -388,6 +400,7 @@ def cycle_run(corner, tuning, vlock, trim, first_divided, lag, label, mash=False
     timing = (MMD_RELEASE_S, stop, first_reference - 20e-12, first_reference - 3e-9)
     corner.run(label, transistor_deck(corner, tuning, vlock, trim, timing, label, mash))
     waves = corner.waves(f"{label}.txt")
+    check_preset(waves, vlock, label)
     t = waves["time"]
     references = measure.crossings(t, column(waves, "ref"), corner.vdd / 2)
     references = references[references > first_reference - 1e-9][:11]

@@ -40,41 +40,36 @@ module mash111 #(
           + $signed({3'b000, carry3_qq});
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      residue1_q <= '0;
-      residue2_q <= '0;
-      residue3_q <= '0;
-      carry1_q   <= 1'b0;
-      carry1_qq  <= 1'b0;
-      carry2_q   <= 1'b0;
-      carry2_qq  <= 1'b0;
-      carry3_q   <= 1'b0;
-      carry3_qq  <= 1'b0;
-      out_o      <= '0;
-    end else if (!en_i) begin
-      residue1_q <= '0;
-      residue2_q <= '0;
-      residue3_q <= '0;
-      carry1_q   <= 1'b0;
-      carry1_qq  <= 1'b0;
-      carry2_q   <= 1'b0;
-      carry2_qq  <= 1'b0;
-      carry3_q   <= 1'b0;
-      carry3_qq  <= 1'b0;
-      out_o      <= '0;
+  // State, cleared while disabled
+  logic [3*Width-1:0] residues_q, residues_d;
+  logic [5:0]         carries_q, carries_d;
+  logic signed [3:0]  out_next;
+
+  always_comb begin
+    if (en_i) begin
+      residues_d = {residue1_d, residue2_d, residue3_d};
+      carries_d  = {carry1, carry1_q, carry2, carry2_q, carry3, carry3_q};
+      out_next   = out_d;
     end else begin
-      residue1_q <= residue1_d;
-      residue2_q <= residue2_d;
-      residue3_q <= residue3_d;
-      carry1_q   <= carry1;
-      carry1_qq  <= carry1_q;
-      carry2_q   <= carry2;
-      carry2_qq  <= carry2_q;
-      carry3_q   <= carry3;
-      carry3_qq  <= carry3_q;
-      out_o      <= out_d;
+      residues_d = '0;
+      carries_d  = '0;
+      out_next   = '0;
     end
   end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      residues_q <= '0;
+      carries_q  <= '0;
+      out_o      <= '0;
+    end else begin
+      residues_q <= residues_d;
+      carries_q  <= carries_d;
+      out_o      <= out_next;
+    end
+  end
+
+  assign {residue1_q, residue2_q, residue3_q} = residues_q;
+  assign {carry1_q, carry1_qq, carry2_q, carry2_qq, carry3_q, carry3_qq} = carries_q;
 
 endmodule

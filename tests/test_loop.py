@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from model import loop
+
+
+def tuning_line(f_mid=3.2e9, gain=100e6, code=8):
+    voltages = np.array(loop.VCTRL_FIT_POINTS)
+    return loop.Tuning(code, voltages, f_mid + gain * (voltages - 0.85))
+
+
+# MMD control decode
+
+def encode(ratio):
+    if ratio < 16:
+        p = ratio - 8
+        return [0, p >> 2 & 1, p >> 1 & 1, p & 1, 1]
+    p = ratio - 16
+    return [p >> 3 & 1, p >> 2 & 1, p >> 1 & 1, p & 1, 0]
+
+
+@pytest.mark.parametrize("ratio", range(8, 32))
+def test_mmd_ratio_decodes_every_ratio(ratio):
+    levels = [1.8 * bit for bit in encode(ratio)]
+    assert loop.mmd_ratio(levels, 1.8) == ratio
+
+
+def test_mmd_ratio_bypass_ignores_p3():
+    assert loop.mmd_ratio([1.8, 0, 0, 0, 1.8], 1.8) == 8
+    assert loop.mmd_ratio([1.8, 0, 0, 0, 0], 1.8) == 24
+
+
+# Trim from the counted gain
+
+def test_trim_at_reference_gain_is_zero():
+    assert loop.pump_trim(tuning_line(gain=140e6)) == 0
+
+
+def test_trim_follows_gain():
+    # 15 * (140 / 118 - 1) = 2.8
+    assert loop.pump_trim(tuning_line(gain=118e6)) == 3
+    # 15 * (140 / 100 - 1) = 6
+    assert loop.pump_trim(tuning_line(gain=100e6)) == 6
+
+
+def test_trim_clips_both_ends():
+    assert loop.pump_trim(tuning_line(gain=40e6)) == 15
+    assert loop.pump_trim(tuning_line(gain=200e6)) == 0
+
+
+def test_trim_refuses_a_dead_band():
+    with pytest.raises(loop.BenchError):
+        loop.pump_trim(tuning_line(gain=0.0))
+
+
+# Tuning fit
+
+def test_voltage_for_inverts_the_fit():
+    tuning = tuning_line(f_mid=3.19e9, gain=110e6)
+    v = tuning.voltage_for(3.2e9)
+    assert v == pytest.approx(0.85 + 10e6 / 110e6, abs=1e-6)
+    assert tuning.frequency(v) == pytest.approx(3.2e9, rel=1e-9)
+    assert tuning.gain(v) == pytest.approx(110e6, rel=1e-6)
+
+
+def test_voltage_for_out_of_band_raises():
+    with pytest.raises(loop.BenchError):
+        tuning_line(f_mid=3.0e9, gain=100e6).voltage_for(3.2e9)
+
+
+def test_band_and_trim_codes_out_of_range():
+    with pytest.raises(ValueError):
+        loop.band_sources(17, 1.8)
+    with pytest.raises(ValueError):
+        loop.band_sources(-1, 1.8)
+    with pytest.raises(ValueError):
+        loop.trim_sources(16, 1.8)
+
+
+def test_band_sources_are_thermometer():
+    lines = loop.band_sources(3, 1.8).splitlines()
+    assert lines[0] == "vband0 band0 0 1.8"
+    assert lines[2] == "vband2 band2 0 1.8"
+    assert lines[3] == "vband3 band3 0 0"
+
+
+def test_trim_sources_are_binary():
+    lines = loop.trim_sources(6, 1.8).splitlines()
+    assert [line.split()[-1] for line in lines] == ["0", "1.8", "1.8", "0"]
+
+
+# Correction over the ten cycles
+
+def correction_waves(step, drift_per_s):
+    t = np.linspace(0, 130e-9, 13001)
+    references = 20e-9 + 10e-9 * np.arange(11)
+    vcp = 0.9 + drift_per_s * t
+    vctrl = vcp.copy()
+    vctrl[t > references[0]] += step * np.clip((t[t > references[0]] - references[0]) / 50e-9, 0, 1)
+    return {"time": t, "v(vctrl)": vctrl, "v(vcp)": vcp}, references
+
+
+def test_correction_measures_the_step():
+    waves, references = correction_waves(0.02, 0.0)
+    step, drift = loop.correction(None, waves, references)
+    assert step == pytest.approx(0.02, rel=0.02)
+    assert drift == pytest.approx(0.0, abs=1e-6)
+
+
+def test_correction_separates_drift_of_either_sign():
+    for rate in (1e5, -1e5):
+        waves, references = correction_waves(0.0, rate)
+        step, drift = loop.correction(None, waves, references)
+        assert drift == pytest.approx(step, rel=0.05)
+        assert np.sign(drift) == np.sign(rate)
+
+
+def test_correction_refuses_missing_columns():
+    waves, references = correction_waves(0.01, 0.0)
+    del waves["v(vcp)"]
+    with pytest.raises(loop.BenchError):
+        loop.correction(None, waves, references)
+
+
+def test_bench_refuses_to_run_outside_sign_off(monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(loop.BenchError):
+        loop.Corner.from_environment()
+    assert loop.main(["loop", "loop"]) == 1
+    assert loop.main(["loop", "model"]) == 2
+
+
+def test_preset_check_catches_a_dropped_initial_condition():
+    loop.check_preset({"v(vctrl)": np.array([0.9101, 0.92])}, 0.91, "run")
+    with pytest.raises(loop.BenchError):
+        loop.check_preset({"v(vctrl)": np.array([0.28, 0.3])}, 0.91, "run")
+    with pytest.raises(loop.BenchError):
+        loop.check_preset({"v(vctrl)": np.array([0.93, 0.93])}, 0.91, "run")
