@@ -30,7 +30,7 @@ are the worst of 20 fixed-seed samples at each corner.
 | lowest VCO frequency, band 16 at 0.45 V (GHz) | at most 3.12 | 2.901 | 2.745 | 3.082 | `vco` |
 | highest VCO frequency, band 0 at 1.25 V (GHz) | at least 3.28 | 3.477 | 3.303 | 3.674 | `vco` |
 | least band overlap (% of a step) | at least 30 | 115 | 102 | 135 | `vco` |
-| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 30.3 | 25.5 | 34.8 | `vco`, VCO designer's `signoff sim` runs |
+| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 30.3 | 25.5 | 34.8 | `vco`, `signoff sim` runs of the bench while it was designed |
 | quadrature phase error (deg) | at most 3.0 | 2.48 | 2.50 | 2.42 | `divider`, 20 samples |
 | duty-cycle error (%) | at most 2.0 | 0.67 | 0.63 | 0.94 | `divider`, 20 samples |
 | frequency error at the end of the settling run (ppm) | at most 20 | 0.36 | 2.49 | 0.52 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner |
