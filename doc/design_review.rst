@@ -89,7 +89,7 @@ Findings on the plan
      - The whole-transistor run is used only if it fits 30 minutes a corner,
        otherwise the two-run form.
      - The ``loop`` bench prints ``transistor_cpu_s_per_us`` at every corner.
-       At tt it is about 3700 s a microsecond, so the two-run form is used.
+       At tt it is 3700 to 5100 s a microsecond, so the two-run form is used.
    * - 10
      - TSPC counter stages lose the count while it is read, up to 2.6 us, at
        125 C.

@@ -22,7 +22,8 @@ idle is held at the filter voltage by a unity-gain buffer.
 ## Results
 
 All figures are from the schematic netlists (no block is drawn yet) and come from
-`signoff run signoff/sscg.toml` unless a row names another run. Mismatch rows
+one whole `signoff run signoff/sscg.toml` (57 minutes on 8 cores, verdict
+SIGNOFF OPEN). Mismatch rows
 are the worst of 20 fixed-seed samples at each corner.
 
 | figure | limit | tt | ss_hot | ff_cold | bench, run |
@@ -30,12 +31,12 @@ are the worst of 20 fixed-seed samples at each corner.
 | lowest VCO frequency, band 16 at 0.45 V (GHz) | at most 3.12 | 2.901 | 2.745 | 3.082 | `vco` |
 | highest VCO frequency, band 0 at 1.25 V (GHz) | at least 3.28 | 3.477 | 3.303 | 3.674 | `vco` |
 | least band overlap (% of a step) | at least 30 | 115 | 102 | 135 | `vco` |
-| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 30.3 | 25.5 | 34.8 | `vco`, `signoff sim` runs of the bench while it was designed |
+| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 30.3 | 25.5 | 34.8 | `vco` |
 | quadrature phase error (deg) | at most 3.0 | 2.48 | 2.50 | 2.42 | `divider`, 20 samples |
 | duty-cycle error (%) | at most 2.0 | 0.67 | 0.63 | 0.94 | `divider`, 20 samples |
-| frequency error at the end of the settling run (ppm) | at most 20 | 0.36 | 2.49 | 0.52 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner |
-| ten cycles with a wrong VCO count | 0 | 0 | 0 | LOOP_FF_COUNT | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread |
-| sign of the correction of a 100 ps planted error | 1 | 1 | 1 | LOOP_FF_SIGN | `loop`, every block on transistors, integer mode |
+| frequency error at the end of the settling run (ppm) | at most 20 | 0.55 | 2.86 | 0.24 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner |
+| ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread |
+| sign of the correction of a 100 ps planted error | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode |
 | MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd` |
 | counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter` |
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.8 | 27.4 | 74.0 | `filter`, VCO as the load |
@@ -43,12 +44,16 @@ are the worst of 20 fixed-seed samples at each corner.
 | pump up and down mismatch (%) | at most 5 | 1.65 | 1.94 | 1.76 | `pump` |
 | preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias` |
 
-The ten cycles on every block on transistors cost TRANSISTOR_CPU s of CPU for
-each simulated microsecond at tt (`loop` bench, `ten_cycles` run). A 2.5 us
-whole-loop run would take about TRANSISTOR_RUN_MIN minutes, over the 30 minutes
-allowed a corner, so the loop is proven by the two runs: a settling run with a
+The ten cycles with every block on transistors cost 5081 s of CPU for each
+simulated microsecond at tt (`loop` bench, `ten_cycles` run, printed as
+`transistor_cpu_s_per_us`, in a whole `signoff run` on 8 busy cores; 3700 to
+4000 in lighter runs). A 2.5 us whole-loop run would take three to three and a
+half hours a corner, far over the 30 minutes allowed, so the loop is proven by the two runs: a settling run with a
 behavioural oscillator fitted to the VCO measured at the same corner, and ten
 reference cycles with every block on transistors, started in lock.
+
+`doc/plots/tuning.png` (VCO bands at each corner) and `doc/plots/lock_tt.png`
+(the settling run at tt) are drawn by `make plots` from that run.
 
 Jitter, lock time from reset, spread reduction, reference spur, power and the
 model's agreement with the transistors are not measured yet: they wait for the
