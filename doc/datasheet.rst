@@ -73,8 +73,8 @@ diode-connected NMOS in the receiving block. ``ibias_cml`` is a gate voltage:
 every CML tail in div2 and qbuf is the unit device of the bias block repeated
 with ``m`` and ``mult``.
 
-Departures from the plan
-------------------------
+Departures from the architecture
+--------------------------------
 
 The PFD has a reset input (``rst``). During the filter preset the sequencer will
 hold it, so both pump currents stay in the dump branch instead of fighting the

@@ -146,7 +146,7 @@ Shortest up or down pulse of 330 to 376 ps
 Filter pole at 16.6 MHz, and C3 counted twice
   C3 is 1.2 pF including the VCO's input, which the VCO's own AC run puts at about
   0.5 pF at 0.85 V. The MIM part of C3 is now 0.7 pF and the filter bench loads
-  vctrl with the VCO itself. The R3 and C3 pole of the plan's values is 16.6 MHz.
+  vctrl with the VCO itself. The R3 and C3 pole of the loop values (8 kohm, 1.2 pF) is 16.6 MHz.
 
 Logic
 -----
