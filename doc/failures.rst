@@ -170,3 +170,13 @@ Loop bench
 Transient stopped at 125 ns with "timestep too small"
   A 100 MHz reference with 50 ps edges and a 20 ps step limit put two breakpoints
   a rounding error apart at the 13th edge. The reference now has 40 ps edges.
+
+Ten-cycle runs at ff_cold started far from the preset voltage
+  The operating point of the whole transistor loop does not converge at ff_cold
+  (gmin and source stepping fail with the VCO and the divide-by-2 both present),
+  and ngspice's transient fallback drops every ``.ic``, so vctrl started at
+  0.28 V. The loop bench now presets the filter through its own preset switches,
+  held on through the operating point and released 40 ps into the run, kicks the
+  tank with a short current pulse, and stops with an error when vctrl does not
+  start at the preset voltage.
+
