@@ -1,12 +1,12 @@
 import numpy as np
 import pytest
 
-from model import loop
+from model import blocks, corner, loop, transistor
 
 
 def tuning_line(f_mid=3.2e9, gain=100e6, code=8):
-    voltages = np.array(loop.VCTRL_FIT_POINTS)
-    return loop.Tuning(code, voltages, f_mid + gain * (voltages - 0.85))
+    voltages = np.array(corner.VCTRL_FIT_POINTS)
+    return blocks.Tuning(code, voltages, f_mid + gain * (voltages - 0.85))
 
 
 # MMD control decode
@@ -22,35 +22,35 @@ def encode(ratio):
 @pytest.mark.parametrize("ratio", range(8, 32))
 def test_mmd_ratio_decodes_every_ratio(ratio):
     levels = [1.8 * bit for bit in encode(ratio)]
-    assert loop.mmd_ratio(levels, 1.8) == ratio
+    assert transistor.mmd_ratio(levels, 1.8) == ratio
 
 
 def test_mmd_ratio_bypass_ignores_p3():
-    assert loop.mmd_ratio([1.8, 0, 0, 0, 1.8], 1.8) == 8
-    assert loop.mmd_ratio([1.8, 0, 0, 0, 0], 1.8) == 24
+    assert transistor.mmd_ratio([1.8, 0, 0, 0, 1.8], 1.8) == 8
+    assert transistor.mmd_ratio([1.8, 0, 0, 0, 0], 1.8) == 24
 
 
 # Trim from the counted gain
 
 def test_trim_at_reference_gain_is_zero():
-    assert loop.pump_trim(tuning_line(gain=140e6)) == 0
+    assert blocks.pump_trim(tuning_line(gain=140e6)) == 0
 
 
 def test_trim_follows_gain():
     # 15 * (140 / 118 - 1) = 2.8
-    assert loop.pump_trim(tuning_line(gain=118e6)) == 3
+    assert blocks.pump_trim(tuning_line(gain=118e6)) == 3
     # 15 * (140 / 100 - 1) = 6
-    assert loop.pump_trim(tuning_line(gain=100e6)) == 6
+    assert blocks.pump_trim(tuning_line(gain=100e6)) == 6
 
 
 def test_trim_clips_both_ends():
-    assert loop.pump_trim(tuning_line(gain=40e6)) == 15
-    assert loop.pump_trim(tuning_line(gain=200e6)) == 0
+    assert blocks.pump_trim(tuning_line(gain=40e6)) == 15
+    assert blocks.pump_trim(tuning_line(gain=200e6)) == 0
 
 
 def test_trim_refuses_a_dead_band():
-    with pytest.raises(loop.BenchError):
-        loop.pump_trim(tuning_line(gain=0.0))
+    with pytest.raises(corner.BenchError):
+        blocks.pump_trim(tuning_line(gain=0.0))
 
 
 # Tuning fit
@@ -64,28 +64,28 @@ def test_voltage_for_inverts_the_fit():
 
 
 def test_voltage_for_out_of_band_raises():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(corner.BenchError):
         tuning_line(f_mid=3.0e9, gain=100e6).voltage_for(3.2e9)
 
 
 def test_band_and_trim_codes_out_of_range():
     with pytest.raises(ValueError):
-        loop.band_sources(17, 1.8)
+        corner.band_sources(17, 1.8)
     with pytest.raises(ValueError):
-        loop.band_sources(-1, 1.8)
+        corner.band_sources(-1, 1.8)
     with pytest.raises(ValueError):
-        loop.trim_sources(16, 1.8)
+        corner.trim_sources(16, 1.8)
 
 
 def test_band_sources_are_thermometer():
-    lines = loop.band_sources(3, 1.8).splitlines()
+    lines = corner.band_sources(3, 1.8).splitlines()
     assert lines[0] == "vband0 band0 0 1.8"
     assert lines[2] == "vband2 band2 0 1.8"
     assert lines[3] == "vband3 band3 0 0"
 
 
 def test_trim_sources_are_binary():
-    lines = loop.trim_sources(6, 1.8).splitlines()
+    lines = corner.trim_sources(6, 1.8).splitlines()
     assert [line.split()[-1] for line in lines] == ["0", "1.8", "1.8", "0"]
 
 
@@ -102,7 +102,7 @@ def correction_waves(step, drift_per_s):
 
 def test_correction_measures_the_step():
     waves, references = correction_waves(0.02, 0.0)
-    step, drift = loop.correction(None, waves, references)
+    step, drift = transistor.correction(None, waves, references)
     assert step == pytest.approx(0.02, rel=0.02)
     assert drift == pytest.approx(0.0, abs=1e-6)
 
@@ -110,7 +110,7 @@ def test_correction_measures_the_step():
 def test_correction_separates_drift_of_either_sign():
     for rate in (1e5, -1e5):
         waves, references = correction_waves(0.0, rate)
-        step, drift = loop.correction(None, waves, references)
+        step, drift = transistor.correction(None, waves, references)
         assert drift == pytest.approx(step, rel=0.05)
         assert np.sign(drift) == np.sign(rate)
 
@@ -118,22 +118,22 @@ def test_correction_separates_drift_of_either_sign():
 def test_correction_refuses_missing_columns():
     waves, references = correction_waves(0.01, 0.0)
     del waves["v(vcp)"]
-    with pytest.raises(loop.BenchError):
-        loop.correction(None, waves, references)
+    with pytest.raises(corner.BenchError):
+        transistor.correction(None, waves, references)
 
 
 def test_bench_refuses_to_run_outside_sign_off(monkeypatch):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
-    with pytest.raises(loop.BenchError):
-        loop.Corner.from_environment()
+    with pytest.raises(corner.BenchError):
+        corner.Corner.from_environment()
     assert loop.main(["loop", "loop"]) == 1
     assert loop.main(["loop", "model"]) == 2
 
 
 def test_preset_check_catches_a_dropped_initial_condition():
-    loop.check_preset({"v(vctrl)": np.array([0.9101, 0.92])}, 0.91, "run")
-    with pytest.raises(loop.BenchError):
-        loop.check_preset({"v(vctrl)": np.array([0.28, 0.3])}, 0.91, "run")
-    with pytest.raises(loop.BenchError):
-        loop.check_preset({"v(vctrl)": np.array([0.93, 0.93])}, 0.91, "run")
+    transistor.check_preset({"v(vctrl)": np.array([0.9101, 0.92])}, 0.91, "run")
+    with pytest.raises(corner.BenchError):
+        transistor.check_preset({"v(vctrl)": np.array([0.28, 0.3])}, 0.91, "run")
+    with pytest.raises(corner.BenchError):
+        transistor.check_preset({"v(vctrl)": np.array([0.93, 0.93])}, 0.91, "run")

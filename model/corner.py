@@ -1,0 +1,122 @@
+"""Running ngspice decks at one sign-off corner, and the sources they share."""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+from model import measure
+
+REFERENCE_HZ = 100e6
+VCO_TARGET_HZ = 3.2e9
+LOOP_RATIO = 32
+MMD_RATIO = 16
+PRESET_V = 0.85
+PLANTED_LAG_S = 100e-12
+TRIM_REFERENCE_HZ_PER_V = 140e6
+MMD_RELEASE_S = 20e-9
+COSIM_IMAGE = "build/cosim/spread_cosim.vvp"
+BAND_BITS = 16
+VCTRL_FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+SPREAD_BOTTOM_FRACTION = 30148
+
+# small-signal input capacitance of the VCO on vctrl at 0.85 V, tt, for the settling run
+VCO_INPUT_F = 0.5e-12
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+    root: Path
+    cpu: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"not run by the sign-off tool: {', '.join(missing)} unset")
+        corner = cls(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                     header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+                     folder=Path(os.environ["SIGNOFF_DIR"]), root=Path.cwd())
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        (corner.folder / ".spiceinit").write_text(SPICEINIT)
+        return corner
+
+    def preamble(self, title):
+        return (f"* {title}\n"
+                f".include {self.header}\n"
+                f".include {self.netlist}\n"
+                ".option method=trap\n"
+                f"vsupply vdd 0 {self.vdd}\n")
+
+    def run(self, name, deck):
+        """Run one deck in the corner's folder; return its log text."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        began = os.times()
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        ended = os.times()
+        self.cpu[name] = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
+        text = log.read_text(errors="replace")
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
+        for line in text.splitlines():
+            if "fatal" in line.lower() or line.startswith("Error"):
+                raise BenchError(f"ngspice reported '{line.strip()}' on {name}; see {log}")
+        return text
+
+    def waves(self, name):
+        path = self.folder / name
+        if not path.is_file():
+            raise BenchError(f"the simulation wrote no {path}")
+        return measure.read_wrdata(path)
+
+
+def band_sources(code, vdd):
+    if not 0 <= code <= BAND_BITS:
+        raise ValueError(f"band code {code} is outside 0 to {BAND_BITS}")
+    return "".join(f"vband{bit} band{bit} 0 {vdd if bit < code else 0}\n" for bit in range(BAND_BITS))
+
+
+def band_ports():
+    return " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+
+
+def trim_sources(code, vdd):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return "".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}\n" for bit in range(4))
+
+
+def column(waves, name):
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise BenchError(f"no column {name} in the written waveforms")
+
