@@ -5,27 +5,48 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 COSIM := build/cosim/spread_cosim.vvp
 
-.PHONY: all cosim loop test pytest logic signoff plots lock clean
+APT_PACKAGES := rsync
+SETUP := build/.setup
+
+.PHONY: all setup cosim loop test pytest logic signoff plots lock clean
 
 all: loop
 
+# packages the checks use, installed once per machine (apt only where a tool is missing)
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@missing=""; for package in $(APT_PACKAGES); do \
+	  command -v $$package >/dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; \
+	fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog vvp openvaf yosys $(SIGNOFF); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	@mkdir -p $(dir $@) && touch $@
+
 cosim: $(COSIM)
 
-$(COSIM): model/cosim/spread_cosim.sv model/cosim/build.sh rtl/spread.sv rtl/triangle.sv rtl/mash111.sv
+$(COSIM): $(SETUP) model/cosim/spread_cosim.sv model/cosim/build.sh rtl/spread.sv rtl/triangle.sv rtl/mash111.sv
 	bash model/cosim/build.sh build/cosim
 
-# main job: the loop at the typical corner
+# main job: the loop at the typical corner, with its table even when a row is missing
 loop: cosim
-	$(SIGNOFF) sim signoff/sscg.toml loop --corner tt
-	@cat build/signoff/sscg.sim.loop/spec/table.md
+	@status=0; $(SIGNOFF) sim signoff/sscg.toml loop --corner tt || status=$$?; \
+	cat build/signoff/sscg.sim.loop/spec/table.md || status=1; \
+	exit $$status
 
 test: pytest logic signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-logic:
-	bash tb/run_tb.sh build/tb
+logic: $(SETUP)
+	bash tb/run_logic.sh build/logic
 
 # every configuration, whole
 signoff: cosim

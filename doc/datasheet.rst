@@ -101,3 +101,122 @@ Known limits of this first cut
 The six quadrature buffers take about 10.8 mW at tt against 9.6 mW in the power
 budget, and the VCO takes about 7.4 mW against 7.2 mW. The open band switches
 and the tank see up to vdd + 0.6 V. Device stress has not been analysed.
+
+Registers
+---------
+
+The host reaches the IP through a four-wire serial port (``sck``, ``csn``,
+``mosi``, ``miso``). The configuration lives in the ``sck`` domain and drives the
+bias and pump enables directly, so the IP starts without a divided clock. The
+reset values start the IP and lock it at 3.2 GHz with spread off, so no write is
+needed.
+
+A frame is 24 bits, sent MSB first while ``csn`` is low: a write bit (1 for a
+write), a 7-bit address and 16 data bits. ``mosi`` is sampled on the rising
+edge of ``sck``. For a read, ``miso`` carries the data from the falling edge
+after the eighth bit, and it is low while ``csn`` is high. A write takes effect
+on the 24th rising edge. Bits after the 24th are ignored, and a frame cut short
+by ``csn`` writes nothing. ``sck`` runs only during a frame. The logic bench
+drives it at 10 MHz.
+
+.. list-table::
+   :widths: 8 14 10 10 58
+   :header-rows: 1
+
+   * - address
+     - field
+     - access
+     - reset
+     - description
+   * - 0x00
+     - ``enable`` [0]
+     - rw
+     - 1
+     - bias, pump and the start-up sequence. Low holds the divided-clock logic
+       in reset and switches bias and pump off
+   * - 0x00
+     - ``spread`` [1]
+     - rw
+     - 0
+     - triangle spread, followed at any time. It starts once lock is reported
+       and stops at once when written 0
+   * - 0x00
+     - ``frac`` [2]
+     - rw
+     - 0
+     - plain fractional-N at 15 + NFRAC/32768 with spread off
+   * - 0x00
+     - ``band_override`` [3]
+     - rw
+     - 0
+     - use ``BAND`` instead of the band search and band check
+   * - 0x00
+     - ``trim_override`` [4]
+     - rw
+     - 0
+     - use ``TRIM`` instead of the trim from the Kvco counts
+   * - 0x01
+     - ``NFRAC`` [14:0]
+     - rw
+     - 32767
+     - fraction for ``frac``. A value below 30148 (3.184 GHz, the bottom of the
+       spread) is stored as 30148
+   * - 0x02
+     - ``BAND`` [4:0]
+     - rw
+     - 8
+     - band code 0 to 16 for ``band_override``. A value above 16 is stored as 16
+   * - 0x03
+     - ``TRIM`` [3:0]
+     - rw
+     - 4
+     - pump trim for ``trim_override``, Icp = 200 uA x (1 + TRIM/15)
+   * - 0x04
+     - ``lock`` [0], ``no_clock`` [1], ``cal_fail`` [2]
+     - r
+     - 0
+     - status, the same as the output pins
+   * - 0x05
+     - band [4:0]
+     - r
+     - 8
+     - band code in use
+   * - 0x06
+     - trim [3:0]
+     - r
+     - 4
+     - pump trim in use
+   * - 0x07
+     - Kvco count [13:0]
+     - r
+     - 0
+     - difference of the two counts of 256 reference cycles at 0.55 and
+       1.15 V. One count is 1.30 MHz/V of Kvco
+
+Other addresses read 0 and ignore writes. ``spread`` is the only field that the
+running IP follows. The others are sampled when calibration starts, so they
+should be written with ``enable`` low and take effect when it is written 1.
+
+The status bits cross into the ``sck`` domain through two-flop synchronizers.
+Band, trim and the Kvco count cross together as one word by a handshake that
+only moves while ``sck`` runs, so a read can return the word from before the
+last change. Reading a status register twice gives the current value.
+
+``cal_fail`` is set when the calibration cannot succeed. The IP then goes on to
+close the loop with a known trim, and retries the whole calibration when no lock
+comes within about 80 us of closing the loop:
+
+* a Kvco count under 10 (a VCO that does not tune) gives trim 15;
+* a trim outside 0 to 15, that is a Kvco count of 52 or less (under 68 MHz/V)
+  or of 112 or more (about 146 MHz/V and above), gives trim 15 or 0;
+* a band that still misses 3.184 to 3.200 GHz after one move, or would have
+  to move past code 0 or 16, keeps the band last counted and the computed trim.
+
+``no_clock`` is raised when the divided clock has not toggled for 32 reference
+cycles. It forces ``lock`` low, holds the divided-clock logic in reset and
+retries start-up every 320 ns until the divider runs again.
+
+``lock`` is raised after two counter windows of 256 reference cycles within
+±4 counts of the expected count (one count is 244 ppm), and dropped after two
+windows beyond ±8, when the error accumulated since lock passes 8 counts, or
+when two or three whole divided cycles have slipped against the reference.

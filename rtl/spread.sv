@@ -6,6 +6,8 @@
 // The MMD divides by 16 + P when bypass is low and by 8 + P[2:0] when it is high, so
 // ratios below 16 are sent with bypass set. Every output comes straight from a flop
 // because the MMD samples P and bypass at the end of its cycle.
+// ideal_o is the ratio before quantization (5 integer and 15 fraction bits), issued
+// with ratio_o, for the lock detector.
 
 module spread (
   input  logic        clk_i,
@@ -16,6 +18,7 @@ module spread (
   output logic [3:0]  p_o,
   output logic        bypass_o,
   output logic [4:0]  ratio_o,
+  output logic [19:0] ideal_o,
   output logic [14:0] frac_o
 );
 
@@ -30,6 +33,7 @@ module spread (
   logic [4:0]        ratio_d;
   logic [3:0]        p_d;
   logic              bypass_d;
+  logic [19:0]       ideal_d;
 
   triangle u_triangle (
     .clk_i,
@@ -61,6 +65,7 @@ module spread (
   // Ratio and MMD controls
   always_comb begin
     ratio_d = spread_q ? 5'(RatioInt + 5'(mash_out)) : RatioSpreadOff;
+    ideal_d = spread_q ? {RatioInt, frac} : {RatioSpreadOff, 15'd0};
 
     if (ratio_d < 5'd16) begin
       bypass_d = 1'b1;
@@ -74,10 +79,12 @@ module spread (
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       ratio_o  <= RatioSpreadOff;
+      ideal_o  <= {RatioSpreadOff, 15'd0};
       p_o      <= 4'd0;
       bypass_o <= 1'b0;
     end else begin
       ratio_o  <= ratio_d;
+      ideal_o  <= ideal_d;
       p_o      <= p_d;
       bypass_o <= bypass_d;
     end

@@ -1,0 +1,184 @@
+// Lock detector: the VCO/2 cycles counted in each window against an exact expectation.
+//
+// In lock the count over 256 reference cycles is the ideal (unquantized) ratio summed
+// over the 256 divided cycles in between, to within the counter's one count, so we sum
+// ideal_i over exactly 256 divided cycles from the window's start. Lock needs two
+// windows within +-4 counts. Lock is lost after two windows beyond +-8, an accumulated
+// error over 8 counts, or a slip reported by the reference domain.
+
+module lock_detect (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        run_i,
+  input  logic [19:0] ideal_i,
+
+  // counter window
+  output logic        win_req_o,
+  output logic [8:0]  win_len_o,
+  input  logic        win_ack_i,
+  input  logic        gate_i,
+  input  logic [13:0] count_i,
+  input  logic        slip_i,
+
+  output logic        lock_o,
+  output logic        loss_o
+);
+
+  localparam int unsigned WindowCycles = 256;
+  localparam int unsigned ErrorBits    = 4;
+
+  // limits in sixteenths of a count
+  localparam logic signed [19:0] LockLimit  = 20'sd64;
+  localparam logic signed [19:0] LossLimit  = 20'sd128;
+  localparam logic signed [19:0] DriftLimit = 20'sd128;
+  localparam logic signed [19:0] Leak       = 20'sd32;
+
+  assign win_len_o = 9'(WindowCycles);
+
+  typedef enum logic [1:0] {
+    DetIdle,
+    DetRequest,
+    DetSum,
+    DetRelease
+  } det_state_e;
+
+  det_state_e         state_q, state_d;
+  logic [8:0]         cycles_q, cycles_d;
+  logic [28:0]        sum_q, sum_d;
+  logic               gate_q;
+  logic               good_q, good_d;
+  logic               bad_q, bad_d;
+  logic               lock_d;
+  logic signed [19:0] drift_q, drift_d;
+  logic               evaluate;
+
+  logic signed [30:0] error_full;
+  logic signed [19:0] error;
+  logic signed [19:0] magnitude;
+  logic signed [19:0] drift_sum;
+  logic signed [19:0] drift_magnitude;
+
+  always_comb begin
+    error_full = $signed({2'b00, count_i, 15'd0}) - $signed({2'b00, sum_q});
+    error      = 20'(error_full >>> (15 - ErrorBits));
+    magnitude  = error[19] ? -error : error;
+
+    // The windows have gaps, so the counter's rounding does not cancel from one window
+    // to the next and a plain sum would walk at random. We leak 2 counts a window, more
+    // than a window holds in lock. A VCO 6.4 counts slow still trips it on the second
+    // window, and smaller drifts are left to the slip check.
+    drift_sum = drift_q + error;
+    if (drift_sum > Leak) begin
+      drift_sum = drift_sum - Leak;
+    end else if (drift_sum < -Leak) begin
+      drift_sum = drift_sum + Leak;
+    end else begin
+      drift_sum = '0;
+    end
+    drift_magnitude = drift_sum[19] ? -drift_sum : drift_sum;
+  end
+
+  // Window sequence
+  // We count 256 divided cycles rather than wait for the end of the window through the
+  // synchronizer, which can be caught a cycle early or late and cost a whole ratio. A
+  // start seen a cycle late only moves the sum by the change of the mean ratio over one
+  // cycle, a few thousandths of a count.
+  always_comb begin
+    state_d  = state_q;
+    cycles_d = cycles_q;
+    sum_d    = sum_q;
+    evaluate = 1'b0;
+
+    unique case (state_q)
+      DetIdle: begin
+        if (run_i && !win_ack_i) state_d = DetRequest;
+      end
+      DetRequest: begin
+        if (gate_i && !gate_q) begin
+          state_d  = DetSum;
+          cycles_d = 9'd1;
+          sum_d    = 29'(ideal_i);
+        end
+      end
+      DetSum: begin
+        if (cycles_q != 9'(WindowCycles)) begin
+          cycles_d = cycles_q + 1'b1;
+          sum_d    = sum_q + 29'(ideal_i);
+        end else if (win_ack_i) begin
+          state_d  = DetRelease;
+          evaluate = 1'b1;
+        end
+      end
+      DetRelease: begin
+        if (!win_ack_i) state_d = DetIdle;
+      end
+      default: state_d = DetIdle;
+    endcase
+
+    if (!run_i) state_d = DetIdle;
+  end
+
+  // Lock and loss
+  always_comb begin
+    lock_d  = lock_o;
+    good_d  = good_q;
+    bad_d   = bad_q;
+    drift_d = drift_q;
+    loss_o  = 1'b0;
+
+    if (!run_i) begin
+      lock_d  = 1'b0;
+      good_d  = 1'b0;
+      bad_d   = 1'b0;
+      drift_d = '0;
+    end else if (lock_o && slip_i) begin
+      lock_d = 1'b0;
+      good_d = 1'b0;
+      bad_d  = 1'b0;
+      loss_o = 1'b1;
+    end else if (evaluate) begin
+      if (!lock_o) begin
+        good_d = (magnitude <= LockLimit);
+        if (good_q && good_d) begin
+          lock_d  = 1'b1;
+          bad_d   = 1'b0;
+          drift_d = '0;
+        end
+      end else begin
+        bad_d   = (magnitude > LossLimit);
+        drift_d = drift_sum;
+        if ((bad_q && bad_d) || drift_magnitude > DriftLimit) begin
+          lock_d = 1'b0;
+          good_d = 1'b0;
+          bad_d  = 1'b0;
+          loss_o = 1'b1;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q   <= DetIdle;
+      cycles_q  <= '0;
+      sum_q     <= '0;
+      gate_q    <= 1'b0;
+      good_q    <= 1'b0;
+      bad_q     <= 1'b0;
+      drift_q   <= '0;
+      lock_o    <= 1'b0;
+      win_req_o <= 1'b0;
+    end else begin
+      state_q   <= state_d;
+      cycles_q  <= cycles_d;
+      sum_q     <= sum_d;
+      gate_q    <= gate_i;
+      good_q    <= good_d;
+      bad_q     <= bad_d;
+      drift_q   <= drift_d;
+      lock_o    <= lock_d;
+      win_req_o <= (state_d == DetRequest) || (state_d == DetSum);
+    end
+  end
+
+endmodule

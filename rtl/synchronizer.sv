@@ -1,0 +1,25 @@
+// Two-flop synchronizer for a level or a quasi-static bus.
+
+module synchronizer #(
+  parameter int unsigned Width      = 1,
+  parameter logic [Width-1:0] ResetValue = '0
+) (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic [Width-1:0] d_i,
+  output logic [Width-1:0] q_o
+);
+
+  logic [Width-1:0] stage_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      stage_q <= ResetValue;
+      q_o     <= ResetValue;
+    end else begin
+      stage_q <= d_i;
+      q_o     <= stage_q;
+    end
+  end
+
+endmodule
