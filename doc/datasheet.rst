@@ -108,8 +108,8 @@ Registers
 The host reaches the IP through a four-wire serial port (``sck``, ``csn``,
 ``mosi``, ``miso``). The configuration lives in the ``sck`` domain and drives the
 bias and pump enables directly, so the IP starts without a divided clock. The
-reset values start the IP and lock it at 3.2 GHz with spread off, so no write is
-needed.
+reset values start the IP and lock it at 3.2 GHz (integer 16) with spread off,
+so no write is needed.
 
 A frame is 24 bits, sent MSB first while ``csn`` is low: a write bit (1 for a
 write), a 7-bit address and 16 data bits. ``mosi`` is sampled on the rising
@@ -144,7 +144,7 @@ drives it at 10 MHz.
      - ``frac`` [2]
      - rw
      - 0
-     - plain fractional-N at 15 + NFRAC/32768 with spread off
+     - fractional-N at NINT + NFRAC/32768. Low is integer mode at NINT
    * - 0x00
      - ``band_override`` [3]
      - rw
@@ -158,9 +158,8 @@ drives it at 10 MHz.
    * - 0x01
      - ``NFRAC`` [14:0]
      - rw
-     - 32767
-     - fraction for ``frac``. A value below 30148 (3.184 GHz, the bottom of the
-       spread) is stored as 30148
+     - 0
+     - fractional part of the ratio for ``frac``, stored as written
    * - 0x02
      - ``BAND`` [4:0]
      - rw
@@ -172,10 +171,11 @@ drives it at 10 MHz.
      - 4
      - pump trim for ``trim_override``, Icp = 200 uA x (1 + TRIM/15)
    * - 0x04
-     - ``lock`` [0], ``no_clock`` [1], ``cal_fail`` [2]
+     - ``lock`` [0], ``no_clock`` [1], ``cal_fail`` [2], ``ratio_error`` [3]
      - r
      - 0
-     - status, the same as the output pins
+     - status. The first three are the output pins, ``ratio_error`` is only
+       read here
    * - 0x05
      - band [4:0]
      - r
@@ -192,6 +192,16 @@ drives it at 10 MHz.
      - 0
      - difference of the two counts of 256 reference cycles at 0.55 and
        1.15 V. One count is 1.30 MHz/V of Kvco
+   * - 0x08
+     - ``NINT`` [4:0]
+     - rw
+     - 16
+     - integer part of the ratio, stored as written
+   * - 0x09
+     - ``DEPTH`` [1:0]
+     - rw
+     - 0
+     - spread depth, 0 being the full 5000 ppm
 
 Other addresses read 0 and ignore writes. ``spread`` is the only field that the
 running IP follows. The others are sampled when calibration starts, so they
@@ -202,6 +212,123 @@ Band, trim and the Kvco count cross together as one word by a handshake that
 only moves while ``sck`` runs, so a read can return the word from before the
 last change. Reading a status register twice gives the current value.
 
+Frequency and spread depth
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VCO runs at 2 x 100 MHz x N, where N is the ratio after the divide-by-2.
+In integer mode N is NINT. In fractional mode N is NINT + NFRAC/32768 and the
+MASH runs all the time. With spread on, the triangle takes the ratio down from
+N by the depth that ``DEPTH`` selects and back, in 3200 divided cycles. In
+integer mode the spread starts at 16 - 1/32768, so the reset values give the
+usual 3.2 GHz down-spread.
+
+The VCO is only required to cover 3.12 to 3.28 GHz, that is N from 15.6 to
+16.4, and the whole spread must fit in that range because spread can be turned
+on at any time. The sequencer checks the ratio when calibration starts:
+
+* integer mode accepts NINT = 16 only, because 15 and 17 give 3.0 and 3.4 GHz;
+* fractional mode accepts N from 15.6 + span/32768 to 16.4, with the span of
+  the table below. That is NINT = 15 with NFRAC of 19661 + span or more, or
+  NINT = 16 with NFRAC up to 13107.
+
+A ratio outside these ranges is rejected. The IP then runs in integer mode at
+16 (3.2 GHz), with spread at the programmed depth if ``spread`` is set, and
+raises ``ratio_error``, which stays up until a calibration starts with an
+accepted ratio or the divided-clock logic is reset. NINT and NFRAC still read
+back as written. We check the pair at the start of
+calibration, not at the write, so the order of the writes does not matter.
+
+.. list-table::
+   :widths: 30 18 16 36
+   :header-rows: 1
+
+   * - setting
+     - N
+     - VCO
+     - result
+   * - integer, NINT 16 (reset)
+     - 16
+     - 3.2 GHz
+     - accepted
+   * - fractional, NINT 15, NFRAC 30148
+     - 15.92004
+     - 3.18401 GHz
+     - accepted
+   * - fractional, NINT 16, NFRAC 6554
+     - 16.20001
+     - 3.24000 GHz
+     - accepted
+   * - integer, NINT 17
+     - 17
+     - 3.4 GHz
+     - rejected, runs at 3.2 GHz
+   * - fractional, NINT 16, NFRAC 16384
+     - 16.5
+     - 3.3 GHz
+     - rejected, runs at 3.2 GHz
+   * - fractional, NINT 15, NFRAC 21000, DEPTH 0
+     - 15.64087
+     - 3.12817 GHz
+     - rejected, the spread would reach 15.561
+   * - fractional, NINT 15, NFRAC 21000, DEPTH 3
+     - 15.64087
+     - 3.12817 GHz
+     - accepted, the spread reaches 15.621
+
+The triangle moves F by a fixed step every divided cycle for 1600 cycles and
+back, carrying 8 bits below the LSB. Every depth has the same 3200-cycle period
+and returns exactly to its top. The span is the distance from the top to the
+floor in units of 1/32768, and the depth and mean offset below are for a top of
+3.2 GHz. A new ``DEPTH`` is taken when spread next starts, so a running ramp
+never changes its step.
+
+.. list-table::
+   :widths: 10 18 16 12 20 24
+   :header-rows: 1
+
+   * - DEPTH
+     - step (LSB a cycle)
+     - floor of F
+     - span
+     - depth
+     - mean offset
+   * - 0
+     - 419/256
+     - 30148
+     - 2620
+     - 4997 ppm
+     - -2500 ppm
+   * - 1
+     - 314/256
+     - 30804
+     - 1964
+     - 3746 ppm
+     - -1874 ppm
+   * - 2
+     - 210/256
+     - 31454
+     - 1314
+     - 2506 ppm
+     - -1255 ppm
+   * - 3
+     - 105/256
+     - 32110
+     - 658
+     - 1255 ppm
+     - -629 ppm
+
+The calibration follows the programmed ratio. The band search counts 128
+reference cycles and aims at 128 x N, rounded, or at the middle of the spread
+when ``spread`` is set at the start (2043 counts at the reset values, 2045 at
+DEPTH 2). The band check asks that N and the floor of the spread, N -
+span/32768, both lie between the counts at 0.55 and 1.15 V with 2 counts to
+spare, even with spread off. The lock detector sums the ratio that the spread
+logic issues before quantization, so it follows N, the MASH and the triangle
+without a separate setting.
+
+Calibration failures
+~~~~~~~~~~~~~~~~~~~~
+
 ``cal_fail`` is set when the calibration cannot succeed. The IP then goes on to
 close the loop with a known trim, and retries the whole calibration when no lock
 comes within about 80 us of closing the loop:
@@ -209,8 +336,9 @@ comes within about 80 us of closing the loop:
 * a Kvco count under 10 (a VCO that does not tune) gives trim 15;
 * a trim outside 0 to 15, that is a Kvco count of 52 or less (under 68 MHz/V)
   or of 112 or more (about 146 MHz/V and above), gives trim 15 or 0;
-* a band that still misses 3.184 to 3.200 GHz after one move, or would have
-  to move past code 0 or 16, keeps the band last counted and the computed trim.
+* a band that still misses the range from the floor of the spread to N (3.184
+  to 3.200 GHz at the reset values) after one move, or would have to move past
+  code 0 or 16, keeps the band last counted and the computed trim.
 
 ``no_clock`` is raised when the divided clock has not toggled for 32 reference
 cycles. It forces ``lock`` low, holds the divided-clock logic in reset and

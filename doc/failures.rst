@@ -164,6 +164,15 @@ Co-simulation image not found from a bench folder
   image relative to the working folder. The check deck searches the sourcepath,
   and the loop bench gives the image by its absolute path.
 
+A VCO with no gain kept lock
+  In the bench's zero-gain case the VCO sat 156 ppm above 3.2 GHz, 0.64 counts a
+  window. That is inside the window limits and below the leak of the accumulated
+  error, which has to leak because the gaps between windows turn the counter's
+  rounding into a random walk. A slip check in the reference domain now keeps a
+  balance of reference cycles against clk_div/4 edges, never cleared while
+  locked, and drops lock when it moves by more than two. Lock falls after 135 us
+  in that case, and the calibration failure is flagged.
+
 Loop bench
 ----------
 

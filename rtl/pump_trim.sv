@@ -1,13 +1,16 @@
 // Band check and pump trim from two counts of 256 reference cycles at 0.55 and 1.15 V.
 //
-// One count is 0.78125 MHz of VCO frequency, so 3.184 and 3.200 GHz are 4075.52 and
-// 4096 counts, and the band passes with 2 counts to spare on each side. The trim is
+// One count is 0.78125 MHz of VCO frequency (3.2 GHz is 4096 counts). The band passes
+// when the bottom and the top of the programmed range lie between the two counts, and
+// the sequencer gives both limits with 2 counts to spare on each side. The trim is
 // round(15 x (K0/K - 1)) with K0 = 140 MHz/V, and K0/K = 107.52/D for a count
 // difference D, so each step of the rounding is a fixed threshold on D.
 
 module pump_trim (
   input  logic [13:0] count_low_i,
   input  logic [13:0] count_high_i,
+  input  logic [13:0] low_limit_i,
+  input  logic [13:0] high_limit_i,
   output logic [13:0] difference_o,
   output logic        too_fast_o,
   output logic        too_slow_o,
@@ -16,8 +19,6 @@ module pump_trim (
   output logic [3:0]  trim_o
 );
 
-  localparam logic [13:0] LowLimit   = 14'd4073;
-  localparam logic [13:0] HighLimit  = 14'd4098;
   localparam logic [13:0] MinGain    = 14'd10;
   localparam logic [13:0] ClipLow    = 14'd112;
   localparam int unsigned ClipSteps  = 16;
@@ -32,8 +33,8 @@ module pump_trim (
   always_comb begin
     difference_o = count_high_i - count_low_i;
     no_gain_o    = (count_high_i < count_low_i) || (difference_o < MinGain);
-    too_fast_o   = count_low_i > LowLimit;
-    too_slow_o   = count_high_i < HighLimit;
+    too_fast_o   = count_low_i > low_limit_i;
+    too_slow_o   = count_high_i < high_limit_i;
 
     steps = '0;
     for (int unsigned step = 1; step <= ClipSteps; step++) begin

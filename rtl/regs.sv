@@ -16,7 +16,9 @@ module regs (
   output logic        enable_o,
   output logic        spread_o,
   output logic        frac_o,
+  output logic [4:0]  nint_o,
   output logic [14:0] nfrac_o,
+  output logic [1:0]  depth_o,
   output logic        band_override_o,
   output logic [4:0]  band_o,
   output logic        trim_override_o,
@@ -26,6 +28,7 @@ module regs (
   input  logic        lock_i,
   input  logic        no_clock_i,
   input  logic        cal_fail_i,
+  input  logic        ratio_error_i,
   input  logic        status_req_i,
   input  logic [22:0] status_i,
   output logic        status_ack_o
@@ -39,10 +42,10 @@ module regs (
   localparam logic [6:0] AddrBandRead = 7'h05;
   localparam logic [6:0] AddrTrimRead = 7'h06;
   localparam logic [6:0] AddrKvco     = 7'h07;
+  localparam logic [6:0] AddrInteger  = 7'h08;
+  localparam logic [6:0] AddrDepth    = 7'h09;
 
-  // 3.184 GHz, the bottom of the spread, is the lowest fraction the VCO is checked for
-  localparam logic [14:0] FracFloor = 15'd30148;
-  localparam logic [4:0]  TopBand   = 5'd16;
+  localparam logic [4:0] TopBand = 5'd16;
 
   // Frame shift register, reset between frames by csn. Bits after the 24th are ignored.
   logic [4:0]  bit_q;
@@ -80,13 +83,13 @@ module regs (
   end
 
   // Status
-  logic lock, no_clock, cal_fail, status_req;
+  logic lock, no_clock, cal_fail, ratio_error, status_req;
 
-  synchronizer #(.Width(4)) u_sync (
+  synchronizer #(.Width(5)) u_sync (
     .clk_i  (sck_i),
     .rst_ni,
-    .d_i    ({lock_i, no_clock_i, cal_fail_i, status_req_i}),
-    .q_o    ({lock, no_clock, cal_fail, status_req})
+    .d_i    ({lock_i, no_clock_i, cal_fail_i, ratio_error_i, status_req_i}),
+    .q_o    ({lock, no_clock, cal_fail, ratio_error, status_req})
   );
 
   // Band, trim and Kvco count arrive as one word by a toggle handshake. It only moves
@@ -111,15 +114,19 @@ module regs (
       AddrFraction: read_data = {1'b0, nfrac_o};
       AddrBand:     read_data = {11'd0, band_o};
       AddrTrim:     read_data = {12'd0, trim_o};
-      AddrStatus:   read_data = {13'd0, cal_fail, no_clock, lock};
+      AddrStatus:   read_data = {12'd0, ratio_error, cal_fail, no_clock, lock};
       AddrBandRead: read_data = {11'd0, status_q[4:0]};
       AddrTrimRead: read_data = {12'd0, status_q[8:5]};
       AddrKvco:     read_data = {2'd0, status_q[22:9]};
+      AddrInteger:  read_data = {11'd0, nint_o};
+      AddrDepth:    read_data = {14'd0, depth_o};
       default:      read_data = '0;
     endcase
   end
 
   // Configuration, written on the last bit of a write frame
+  // NINT and NFRAC are stored as written. The sequencer checks their ratio when
+  // calibration starts, because a check here would depend on the order of the writes.
   logic write;
   assign write = frame_end && frame[23] && !csn_i;
 
@@ -128,7 +135,9 @@ module regs (
       enable_o        <= 1'b1;
       spread_o        <= 1'b0;
       frac_o          <= 1'b0;
-      nfrac_o         <= 15'd32767;
+      nint_o          <= 5'd16;
+      nfrac_o         <= 15'd0;
+      depth_o         <= 2'd0;
       band_override_o <= 1'b0;
       band_o          <= 5'd8;
       trim_override_o <= 1'b0;
@@ -138,9 +147,11 @@ module regs (
         AddrControl: begin
           {trim_override_o, band_override_o, frac_o, spread_o, enable_o} <= frame[4:0];
         end
-        AddrFraction: nfrac_o <= (frame[14:0] < FracFloor) ? FracFloor : frame[14:0];
+        AddrFraction: nfrac_o <= frame[14:0];
         AddrBand:     band_o  <= (frame[4:0] > TopBand) ? TopBand : frame[4:0];
         AddrTrim:     trim_o  <= frame[3:0];
+        AddrInteger:  nint_o  <= frame[4:0];
+        AddrDepth:    depth_o <= frame[1:0];
         default: ;
       endcase
     end

@@ -5,7 +5,9 @@
 // 1.15 V to check the band and set the pump trim, precharge vctrl to 0.85 V and ask
 // the reference domain to close the loop by restarting the MMD on a reference edge.
 // The lock detector then runs, and spread is allowed once it reports lock. A loss of
-// lock, or no lock within the time-out, starts the calibration again.
+// lock, or no lock within the time-out, starts the calibration again. The programmed
+// ratio is checked against the VCO range at the start, and a ratio outside it is
+// replaced by integer 16 and flagged.
 
 module sequencer (
   input  logic        clk_i,
@@ -14,7 +16,9 @@ module sequencer (
   // configuration
   input  logic        spread_i,
   input  logic        frac_i,
+  input  logic [4:0]  nint_i,
   input  logic [14:0] nfrac_i,
+  input  logic [1:0]  depth_i,
   input  logic        band_override_i,
   input  logic [4:0]  band_i,
   input  logic        trim_override_i,
@@ -43,9 +47,12 @@ module sequencer (
   output logic [3:0]  trim_o,
   output logic [13:0] kvco_o,
   output logic        cal_fail_o,
+  output logic        ratio_error_o,
   output logic        spread_en_o,
   output logic        frac_en_o,
-  output logic [14:0] nfrac_o
+  output logic [4:0]  nint_o,
+  output logic [14:0] nfrac_o,
+  output logic [1:0]  depth_o
 );
 
   // Timers count divided cycles of 7.3 to 10.9 ns, so they are sized for the fastest.
@@ -57,10 +64,10 @@ module sequencer (
   localparam logic [4:0]  StartBand     = 5'd8;
   localparam logic [4:0]  TopBand       = 5'd16;
 
-  // counts of 128 reference cycles: 128 x ratio
-  localparam logic [13:0] TargetInteger = 14'd2048;
-  localparam logic [13:0] TargetSpread  = 14'd2043;
-  localparam logic [13:0] TargetFrac    = 14'd1920;
+  // Ratios in 1/32768. The VCO range of 3.12 to 3.28 GHz is 15.6 to 16.4.
+  localparam logic [19:0] RatioLow     = 20'd511181;
+  localparam logic [19:0] RatioHigh    = 20'd537395;
+  localparam logic [4:0]  IntegerRatio = 5'd16;
 
   localparam logic [1:0] Tap055 = 2'b00;
   localparam logic [1:0] Tap085 = 2'b01;
@@ -97,8 +104,13 @@ module sequencer (
   logic [13:0] count_low_q, count_low_d;
   logic [13:0] count_high_q, count_high_d;
   logic [13:0] target_q, target_d;
+  logic [13:0] low_limit_q, low_limit_d;
+  logic [13:0] high_limit_q, high_limit_d;
   logic        frac_cfg_q, frac_cfg_d;
+  logic [4:0]  nint_d;
   logic [14:0] nfrac_d;
+  logic [1:0]  depth_d;
+  logic        ratio_error_d;
   logic        band_fixed_q, band_fixed_d;
   logic        trim_fixed_q, trim_fixed_d;
   logic [3:0]  trim_fixed_value_q, trim_fixed_value_d;
@@ -109,6 +121,48 @@ module sequencer (
   // Band search and trim
   logic [4:0]  search_code;
   logic        search_done;
+
+  // Programmed ratio and its counts
+  // span is the distance from 16 to the triangle's floor at each depth, so the spread
+  // covers the ratios from top - span to top. We check the whole spread against the VCO
+  // range, and the band check covers it, even with spread off, because spread can be
+  // turned on at any time.
+  logic [19:0] requested;
+  logic [19:0] span;
+  logic        accepted;
+  logic [19:0] ratio;
+  logic [20:0] centre_twice;
+  logic [19:0] bottom;
+  logic [13:0] target;
+  logic [13:0] low_limit;
+  logic [13:0] high_limit;
+
+  always_comb begin
+    unique case (depth_i)
+      2'd1:    span = 20'd1964;
+      2'd2:    span = 20'd1314;
+      2'd3:    span = 20'd658;
+      default: span = 20'd2620;
+    endcase
+
+    requested = {nint_i, frac_i ? nfrac_i : 15'd0};
+    if (frac_i) begin
+      accepted = (requested <= RatioHigh) && (requested >= RatioLow + span);
+    end else begin
+      accepted = (nint_i == IntegerRatio);
+    end
+    ratio  = accepted ? requested : {IntegerRatio, 15'd0};
+    bottom = ratio - span;
+
+    // The band search aims at the middle of the triangle, (top + floor) / 2, with spread
+    // on. Its window is 128 reference cycles, so the target is ratio x 128, rounded.
+    centre_twice = spread_i ? {ratio, 1'b0} - 21'(span) - 21'd1 : {ratio, 1'b0};
+    target       = 14'((centre_twice + 21'd256) >> 9);
+
+    // The band check counts 256 reference cycles and keeps 2 counts of margin.
+    low_limit  = 14'(bottom >> 7) - 14'd2;
+    high_limit = 14'((ratio + 20'd127) >> 7) + 14'd2;
+  end
 
   band_search u_band_search (
     .clk_i,
@@ -128,6 +182,8 @@ module sequencer (
   pump_trim u_pump_trim (
     .count_low_i  (count_low_q),
     .count_high_i (count_high_q),
+    .low_limit_i  (low_limit_q),
+    .high_limit_i (high_limit_q),
     .difference_o (difference),
     .too_fast_o   (too_fast),
     .too_slow_o   (too_slow),
@@ -150,8 +206,13 @@ module sequencer (
     count_low_d        = count_low_q;
     count_high_d       = count_high_q;
     target_d           = target_q;
+    low_limit_d        = low_limit_q;
+    high_limit_d       = high_limit_q;
     frac_cfg_d         = frac_cfg_q;
+    nint_d             = nint_o;
     nfrac_d            = nfrac_o;
+    depth_d            = depth_o;
+    ratio_error_d      = ratio_error_o;
     band_fixed_d       = band_fixed_q;
     trim_fixed_d       = trim_fixed_q;
     trim_fixed_value_d = trim_fixed_value_q;
@@ -164,19 +225,18 @@ module sequencer (
     unique case (state_q)
       SeqStart: begin
         // Configuration is sampled here, and only spread is followed later on.
-        frac_cfg_d         = frac_i;
-        nfrac_d            = nfrac_i;
+        frac_cfg_d         = frac_i && accepted;
+        nint_d             = ratio[19:15];
+        nfrac_d            = ratio[14:0];
+        depth_d            = depth_i;
+        ratio_error_d      = !accepted;
+        target_d           = target;
+        low_limit_d        = low_limit;
+        high_limit_d       = high_limit;
         band_fixed_d       = band_override_i;
         trim_fixed_d       = trim_override_i;
         trim_fixed_value_d = trim_i;
         moved_d            = 1'b0;
-        if (spread_i) begin
-          target_d = TargetSpread;
-        end else if (frac_i) begin
-          target_d = TargetFrac + 14'(nfrac_i[14:8]);
-        end else begin
-          target_d = TargetInteger;
-        end
 
         if (timer_q == '0) begin
           timer_d = 13'(PresetCycles - 1);
@@ -306,9 +366,14 @@ module sequencer (
       count_q            <= '0;
       count_low_q        <= '0;
       count_high_q       <= '0;
-      target_q           <= TargetInteger;
+      target_q           <= 14'd2048;
+      low_limit_q        <= 14'd4073;
+      high_limit_q       <= 14'd4098;
       frac_cfg_q         <= 1'b0;
-      nfrac_o            <= 15'd32767;
+      nint_o             <= IntegerRatio;
+      nfrac_o            <= 15'd0;
+      depth_o            <= 2'd0;
+      ratio_error_o      <= 1'b0;
       band_fixed_q       <= 1'b0;
       trim_fixed_q       <= 1'b0;
       trim_fixed_value_q <= 4'd4;
@@ -333,8 +398,13 @@ module sequencer (
       count_low_q        <= count_low_d;
       count_high_q       <= count_high_d;
       target_q           <= target_d;
+      low_limit_q        <= low_limit_d;
+      high_limit_q       <= high_limit_d;
       frac_cfg_q         <= frac_cfg_d;
+      nint_o             <= nint_d;
       nfrac_o            <= nfrac_d;
+      depth_o            <= depth_d;
+      ratio_error_o      <= ratio_error_d;
       band_fixed_q       <= band_fixed_d;
       trim_fixed_q       <= trim_fixed_d;
       trim_fixed_value_q <= trim_fixed_value_d;

@@ -1,20 +1,22 @@
 // Spread logic for the feedback divider: triangle, MASH and the MMD control mapping.
 //
-// With spread on the ratio is 15 plus the MASH output (12 to 19). With spread off and
-// the fixed fraction enabled the MASH runs on nfrac_i instead, as in plain fractional-N
-// mode. Otherwise the ratio is exactly 16.
-// The MMD divides by 16 + P when bypass is low and by 8 + P[2:0] when it is high, so
-// ratios below 16 are sent with bypass set. Every output comes straight from a flop
-// because the MMD samples P and bypass at the end of its cycle.
-// ideal_o is the ratio before quantization (5 integer and 15 fraction bits), issued
-// with ratio_o, for the lock detector.
+// In integer mode the ratio is exactly 16 with the MASH held. In fractional mode the
+// MASH runs on nint_i + nfrac_i/2^15, and with spread on the triangle takes the ratio
+// down from that top (from 16 in integer mode) by the depth that depth_i selects. The
+// MMD divides by 16 + P when bypass is low and by 8 + P[2:0] when it is high, so ratios
+// below 16 are sent with bypass set. ideal_o is the ratio before quantization (5 integer
+// and 15 fraction bits) for the lock detector.
 
 module spread (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        spread_en_i,
   input  logic        frac_en_i,
+  // The loop model's own wrappers tie only nfrac_i, so these two default to the fixed
+  // ratio 15 + nfrac_i/2^15 and the full depth.
+  input  logic [4:0]  nint_i  = 5'd15,
   input  logic [14:0] nfrac_i,
+  input  logic [1:0]  depth_i = 2'd0,
   output logic [3:0]  p_o,
   output logic        bypass_o,
   output logic [4:0]  ratio_o,
@@ -22,14 +24,18 @@ module spread (
   output logic [14:0] frac_o
 );
 
-  localparam logic [4:0] RatioInt       = 5'd15;
-  localparam logic [4:0] RatioSpreadOff = 5'd16;
+  localparam logic [4:0]  RatioInteger = 5'd16;
+  localparam logic [19:0] One          = 20'd32768;
 
   logic [14:0]       triangle_frac;
+  logic [19:0]       top;
+  logic [19:0]       value;
+  logic [4:0]        whole;
   logic [14:0]       frac;
   logic              mash_en;
   logic signed [3:0] mash_out;
   logic              spread_q;
+  logic [4:0]        whole_q [3];
   logic [4:0]        ratio_d;
   logic [3:0]        p_d;
   logic              bypass_d;
@@ -38,12 +44,19 @@ module spread (
   triangle u_triangle (
     .clk_i,
     .rst_ni,
-    .en_i   (spread_en_i),
-    .frac_o (triangle_frac)
+    .en_i    (spread_en_i),
+    .depth_i,
+    .frac_o  (triangle_frac)
   );
 
+  // Ratio before quantization
+  // While the MASH is held the triangle sits at its top, so value is 16 - 2^-15 there
+  // and the MASH input stays at 32767 as it always has.
+  assign top     = frac_en_i ? {nint_i, nfrac_i} : {RatioInteger, 15'd0};
   assign mash_en = spread_en_i | frac_en_i;
-  assign frac    = (frac_en_i && !spread_en_i) ? nfrac_i : triangle_frac;
+  assign value   = (frac_en_i && !spread_en_i) ? top : top - One + 20'(triangle_frac);
+  assign whole   = value[19:15];
+  assign frac    = value[14:0];
 
   mash111 u_mash (
     .clk_i,
@@ -53,19 +66,27 @@ module spread (
     .out_o  (mash_out)
   );
 
-  // Mode, aligned with the MASH output
+  // Integer part and mode, aligned with the MASH output
+  // The integer part steps when the spread crosses a whole ratio, so it must meet the
+  // MASH output of the same fraction. That output leaves the MASH three cycles later.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      spread_q <= 1'b0;
+      spread_q   <= 1'b0;
+      whole_q[0] <= 5'd15;
+      whole_q[1] <= 5'd15;
+      whole_q[2] <= 5'd15;
     end else begin
-      spread_q <= mash_en;
+      spread_q   <= mash_en;
+      whole_q[0] <= whole;
+      whole_q[1] <= whole_q[0];
+      whole_q[2] <= whole_q[1];
     end
   end
 
   // Ratio and MMD controls
   always_comb begin
-    ratio_d = spread_q ? 5'(RatioInt + 5'(mash_out)) : RatioSpreadOff;
-    ideal_d = spread_q ? {RatioInt, frac} : {RatioSpreadOff, 15'd0};
+    ratio_d = spread_q ? 5'(whole_q[2] + 5'(mash_out)) : RatioInteger;
+    ideal_d = spread_q ? value : {RatioInteger, 15'd0};
 
     if (ratio_d < 5'd16) begin
       bypass_d = 1'b1;
@@ -76,10 +97,12 @@ module spread (
     end
   end
 
+  // Every output comes straight from a flop because the MMD samples P and bypass at the
+  // end of its cycle.
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ratio_o  <= RatioSpreadOff;
-      ideal_o  <= {RatioSpreadOff, 15'd0};
+      ratio_o  <= RatioInteger;
+      ideal_o  <= {RatioInteger, 15'd0};
       p_o      <= 4'd0;
       bypass_o <= 1'b0;
     end else begin

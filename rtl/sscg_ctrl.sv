@@ -46,7 +46,10 @@ module sscg_ctrl (
   // Register port
   logic        enable;
   logic        spread_cfg, frac_cfg, band_override, trim_override;
+  logic [4:0]  nint_cfg;
   logic [14:0] nfrac_cfg;
+  logic [1:0]  depth_cfg;
+  logic        ratio_error;
   logic [4:0]  band_cfg;
   logic [3:0]  trim_cfg;
   logic        status_req, status_ack;
@@ -61,7 +64,9 @@ module sscg_ctrl (
     .enable_o        (enable),
     .spread_o        (spread_cfg),
     .frac_o          (frac_cfg),
+    .nint_o          (nint_cfg),
     .nfrac_o         (nfrac_cfg),
+    .depth_o         (depth_cfg),
     .band_override_o (band_override),
     .band_o          (band_cfg),
     .trim_override_o (trim_override),
@@ -69,6 +74,7 @@ module sscg_ctrl (
     .lock_i          (lock_o),
     .no_clock_i      (no_clock_o),
     .cal_fail_i      (cal_fail_o),
+    .ratio_error_i   (ratio_error),
     .status_req_i    (status_req),
     .status_i        (status_word),
     .status_ack_o    (status_ack)
@@ -133,7 +139,9 @@ module sscg_ctrl (
   // start of each calibration and should be written with enable low.
   logic        win_ack_div, gate_div, closed_div, slip_div;
   logic        spread_div, frac_div, band_override_div, trim_override_div;
+  logic [4:0]  nint_div;
   logic [14:0] nfrac_div;
+  logic [1:0]  depth_div;
   logic [4:0]  band_div;
   logic [3:0]  trim_div;
   logic        status_ack_div;
@@ -147,11 +155,11 @@ module sscg_ctrl (
               band_override_div, trim_override_div, status_ack_div})
   );
 
-  synchronizer #(.Width(24), .ResetValue({15'd32767, 5'd8, 4'd4})) u_sync_config (
+  synchronizer #(.Width(31), .ResetValue({5'd16, 15'd0, 2'd0, 5'd8, 4'd4})) u_sync_config (
     .clk_i  (clk_div_i),
     .rst_ni (div_rst_n),
-    .d_i    ({nfrac_cfg, band_cfg, trim_cfg}),
-    .q_o    ({nfrac_div, band_div, trim_div})
+    .d_i    ({nint_cfg, nfrac_cfg, depth_cfg, band_cfg, trim_cfg}),
+    .q_o    ({nint_div, nfrac_div, depth_div, band_div, trim_div})
   );
 
   // Sequencer and lock detector
@@ -160,7 +168,9 @@ module sscg_ctrl (
   logic [4:0]  band_code;
   logic [13:0] kvco;
   logic        spread_en, frac_en;
+  logic [4:0]  nint;
   logic [14:0] nfrac;
+  logic [1:0]  depth;
   logic [19:0] ideal;
 
   sequencer u_sequencer (
@@ -168,7 +178,9 @@ module sscg_ctrl (
     .rst_ni          (div_rst_n),
     .spread_i        (spread_div),
     .frac_i          (frac_div),
+    .nint_i          (nint_div),
     .nfrac_i         (nfrac_div),
+    .depth_i         (depth_div),
     .band_override_i (band_override_div),
     .band_i          (band_div),
     .trim_override_i (trim_override_div),
@@ -190,9 +202,12 @@ module sscg_ctrl (
     .trim_o,
     .kvco_o          (kvco),
     .cal_fail_o,
+    .ratio_error_o   (ratio_error),
     .spread_en_o     (spread_en),
     .frac_en_o       (frac_en),
-    .nfrac_o         (nfrac)
+    .nint_o          (nint),
+    .nfrac_o         (nfrac),
+    .depth_o         (depth)
   );
 
   lock_detect u_lock_detect (
@@ -221,7 +236,9 @@ module sscg_ctrl (
     .rst_ni      (div_rst_n),
     .spread_en_i (spread_en),
     .frac_en_i   (frac_en),
+    .nint_i      (nint),
     .nfrac_i     (nfrac),
+    .depth_i     (depth),
     .p_o,
     .bypass_o,
     .ratio_o     (ratio_unused),

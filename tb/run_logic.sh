@@ -10,7 +10,8 @@ mkdir -p "$out"
 modules=(synchronizer reset_sync ref_domain band_search pump_trim lock_detect sequencer regs
          triangle mash111 spread sscg_ctrl)
 cases=(power_up registers enable_cycle spread_toggle no_vco vco_stop zero_gain half_step
-       out_of_reach clipped_trim lock_skew lock_align lock_slow lock_step_rail lock_step frac_mode)
+       out_of_reach clipped_trim lock_skew lock_align lock_slow lock_step_rail lock_step frac_mode
+       frac_nint nint_range spread_depth spread_frac)
 
 die() {
   echo "run_logic: $*" >&2

@@ -20,7 +20,9 @@ module tb_spread;
   logic        rst_n;
   logic        spread_en;
   logic        frac_en;
+  logic [4:0]  nint;
   logic [14:0] nfrac;
+  logic [1:0]  depth;
   logic [3:0]  p;
   logic        bypass;
   logic [4:0]  ratio;
@@ -34,7 +36,9 @@ module tb_spread;
     .rst_ni      (rst_n),
     .spread_en_i (spread_en),
     .frac_en_i   (frac_en),
+    .nint_i      (nint),
     .nfrac_i     (nfrac),
+    .depth_i     (depth),
     .p_o         (p),
     .bypass_o    (bypass),
     .ratio_o     (ratio),
@@ -120,7 +124,7 @@ module tb_spread;
       ref_residue3  = ref_residue3 + ref_residue2;
       ref_carry3    = ref_residue3 >> 15;
       ref_residue3  = ref_residue3 & 32'h7fff;
-      ref_ratio[0]  = 15 + ref_carry1 + ref_carry2 - ref_carry2_q
+      ref_ratio[0]  = dut.whole + ref_carry1 + ref_carry2 - ref_carry2_q
                     + ref_carry3 - 2 * ref_carry3_q + ref_carry3_qq;
       ref_carry2_q  = ref_carry2;
       ref_carry3_qq = ref_carry3_q;
@@ -164,7 +168,8 @@ module tb_spread;
   int top_count;
   int floor_count;
 
-  task automatic run_triangle();
+  task automatic run_triangle(input int depth_floor, input int step_min, input int step_max,
+                              input string what);
     int lowest;
     int highest;
     int bad_step;
@@ -184,38 +189,71 @@ module tb_spread;
       if (frac_log[i] < lowest) lowest = frac_log[i];
       if (frac_log[i] > highest) highest = frac_log[i];
       if (frac_log[i] == FracTop && top_count < 4) top_index[top_count++] = i;
-      if (frac_log[i] == FracFloor && floor_count < 4) floor_index[floor_count++] = i;
+      if (frac_log[i] == depth_floor && floor_count < 4) floor_index[floor_count++] = i;
       if (i > 0) begin
         step = frac_log[i] - frac_log[i-1];
         if (step < 0) step = -step;
-        if (step < 1 || step > 2) bad_step++;
+        if (step < step_min || step > step_max) bad_step++;
       end
     end
 
-    check(highest == FracTop, $sformatf("triangle top %0d, expected %0d", highest, FracTop));
-    check(lowest >= FracFloor - 1 && lowest <= FracFloor + 1,
-          $sformatf("triangle floor %0d, expected %0d +- 1", lowest, FracFloor));
-    check(bad_step == 0, $sformatf("triangle step outside 1..2 LSB on %0d cycles", bad_step));
+    check(highest == FracTop, $sformatf("%s: triangle top %0d, expected %0d", what, highest,
+                                        FracTop));
+    check(lowest >= depth_floor - 1 && lowest <= depth_floor + 1,
+          $sformatf("%s: triangle floor %0d, expected %0d +- 1", what, lowest, depth_floor));
+    check(bad_step == 0, $sformatf("%s: triangle step outside %0d..%0d LSB on %0d cycles", what,
+                                   step_min, step_max, bad_step));
 
     if (top_count == 2 && floor_count == 2) begin
       check(top_index[1] - top_index[0] == Period,
-            $sformatf("triangle period %0d cycles at the top, expected %0d",
+            $sformatf("%s: triangle period %0d cycles at the top, expected %0d", what,
                       top_index[1] - top_index[0], Period));
       check(floor_index[1] - floor_index[0] == Period,
-            $sformatf("triangle period %0d cycles at the floor, expected %0d",
+            $sformatf("%s: triangle period %0d cycles at the floor, expected %0d", what,
                       floor_index[1] - floor_index[0], Period));
       check(top_index[0] - floor_index[0] == HalfRamp || floor_index[0] - top_index[0] == HalfRamp,
-            $sformatf("triangle ramp %0d cycles, expected %0d", top_index[0] - floor_index[0],
-                      HalfRamp));
+            $sformatf("%s: triangle ramp %0d cycles, expected %0d", what,
+                      top_index[0] - floor_index[0], HalfRamp));
     end else begin
-      check(1'b0, $sformatf("triangle reached the top %0d and the floor %0d times",
+      check(1'b0, $sformatf("%s: triangle reached the top %0d and the floor %0d times", what,
                             top_count, floor_count));
     end
+    $display("%s: triangle %0d to %0d, period %0d cycles", what, highest, lowest,
+             (top_count == 2) ? top_index[1] - top_index[0] : -1);
+  endtask
+
+  // Spread across a whole ratio
+  // From a fractional top of 16 + 1311/2^15 the spread crosses 16, where the integer part
+  // steps. The ratios must still match the reference MASH (checked by the monitor) and
+  // stay within the MASH swing around 15 and 16.
+  task automatic run_crossing();
+    int lowest;
+    int highest;
+    int value;
+    int above;
+
+    lowest  = 31;
+    highest = 0;
+    above   = 0;
+    repeat (2 * Period) begin
+      @(negedge clk);
+      value = mmd_ratio(p, bypass);
+      if (value < lowest) lowest = value;
+      if (value > highest) highest = value;
+      if (dut.whole == 5'd16) above++;
+    end
+    check(lowest >= 12 && highest <= 20,
+          $sformatf("spread across 16: ratio %0d to %0d, outside 12 to 20", lowest, highest));
+    check(above > 0 && above < 2 * Period,
+          $sformatf("spread across 16: integer part 16 on %0d of %0d cycles", above, 2 * Period));
+    $display("spread across 16: ratio %0d to %0d, integer part 16 on %0d of %0d cycles", lowest,
+             highest, above, 2 * Period);
   endtask
 
   // Mean ratio at a constant F
   // The MASH input is forced, so the sum is taken on what the MMD would see.
   logic [14:0] forced_frac;
+  logic [14:0] lowest_frac;
 
   task automatic run_mean(input int frac_value);
     longint sum;
@@ -276,7 +314,9 @@ module tb_spread;
     rst_n     = 1'b0;
     spread_en = 1'b0;
     frac_en   = 1'b0;
+    nint      = 5'd15;
     nfrac     = 15'(FracFloor);
+    depth     = 2'd0;
     #1ps monitor_on = 1'b1;
     cycles(4);
     rst_n = 1'b1;
@@ -286,7 +326,7 @@ module tb_spread;
     spread_en = 1'b1;
     cycles(2);
     spread_seen = 1'b1;
-    run_triangle();
+    run_triangle(FracFloor, 1, 2, "full depth");
 
     run_mean(32767);
     run_mean(30148);
@@ -300,6 +340,53 @@ module tb_spread;
     run_fixed(FracFloor);
     frac_en   = 1'b0;
     spread_en = 1'b1;
+
+    // Shallower depths, each written while spread is off
+    depth = 2'd1;
+    spread_en = 1'b0;
+    cycles(4);
+    spread_en = 1'b1;
+    run_triangle(30804, 1, 2, "depth 1");
+    depth = 2'd2;
+    spread_en = 1'b0;
+    cycles(4);
+    spread_en = 1'b1;
+    run_triangle(31454, 0, 1, "depth 2");
+    depth = 2'd3;
+    spread_en = 1'b0;
+    cycles(4);
+    spread_en = 1'b1;
+    run_triangle(32110, 0, 1, "depth 3");
+
+    // A depth written in mid-ramp waits for the next start
+    depth = 2'd0;
+    cycles(1000);
+    lowest_frac = FracTop;
+    repeat (Period) begin
+      @(negedge clk);
+      if (frac < lowest_frac) lowest_frac = frac;
+    end
+    check(lowest_frac >= 32109 && lowest_frac <= 32111,
+          $sformatf("depth 3 after a write of 0 in mid-ramp: floor %0d, expected 32110 +- 1",
+                    lowest_frac));
+    spread_en = 1'b0;
+    cycles(4);
+    spread_en = 1'b1;
+    run_triangle(FracFloor, 1, 2, "full depth again");
+
+    // Spread from a fractional top across 16
+    spread_en   = 1'b0;
+    spread_seen = 1'b0;
+    nint        = 5'd16;
+    nfrac       = 15'd1311;
+    cycles(4);
+    frac_en   = 1'b1;
+    spread_en = 1'b1;
+    cycles(2);
+    run_crossing();
+    frac_en = 1'b0;
+    nint    = 5'd15;
+    nfrac   = 15'(FracFloor);
 
     spread_en = 1'b0;
     cycles(2);

@@ -17,6 +17,8 @@ module tb_sscg;
   localparam logic [6:0] AddrBandRead = 7'h05;
   localparam logic [6:0] AddrTrimRead = 7'h06;
   localparam logic [6:0] AddrKvco     = 7'h07;
+  localparam logic [6:0] AddrInteger  = 7'h08;
+  localparam logic [6:0] AddrDepth    = 7'h09;
 
   logic        rst_n;
   logic        clk_ref;
@@ -256,7 +258,7 @@ module tb_sscg;
 
   // Cases
   string       test_case;
-  string       case_names [16] = '{"power_up", "registers", "enable_cycle", "spread_toggle", "no_vco", "vco_stop", "zero_gain", "half_step", "out_of_reach", "clipped_trim", "lock_skew", "lock_align", "lock_slow", "lock_step_rail", "lock_step", "frac_mode"};
+  string       case_names [20] = '{"power_up", "registers", "enable_cycle", "spread_toggle", "no_vco", "vco_stop", "zero_gain", "half_step", "out_of_reach", "clipped_trim", "lock_skew", "lock_align", "lock_slow", "lock_step_rail", "lock_step", "frac_mode", "frac_nint", "nint_range", "spread_depth", "spread_frac"};
   int          case_index;
   logic [15:0] value;
   real         lock_time;
@@ -264,6 +266,8 @@ module tb_sscg;
   real         start;
   int          covered;
   int          falls;
+  int          lowest;
+  real         expected_ppm;
 
   initial begin
     rst_n = 1'b0;
@@ -310,7 +314,17 @@ module tb_sscg;
         #2000;
         spi_write(AddrFraction, 16'd100);
         spi_read(AddrFraction, value);
-        check(value === 16'd30148, $sformatf("registers: NFRAC 100 reads %0d", value));
+        check(value === 16'd100, $sformatf("registers: NFRAC 100 reads %0d", value));
+        spi_read(AddrInteger, value);
+        check(value === 16'd16, $sformatf("registers: NINT reads %0d after reset", value));
+        spi_write(AddrInteger, 16'hffff);
+        spi_read(AddrInteger, value);
+        check(value === 16'd31, $sformatf("registers: NINT ffff reads %0d", value));
+        spi_write(AddrDepth, 16'hffff);
+        spi_read(AddrDepth, value);
+        check(value === 16'd3, $sformatf("registers: depth ffff reads %0d", value));
+        spi_write(AddrInteger, 16'd16);
+        spi_write(AddrDepth, 16'd0);
         spi_write(AddrBand, 16'd31);
         spi_read(AddrBand, value);
         check(value === 16'd16, $sformatf("registers: band 31 reads %0d", value));
@@ -537,6 +551,7 @@ module tb_sscg;
       // Plain fractional-N at the bottom of the spread, written with enable low
       15: begin
         power_up();
+        spi_write(AddrInteger, 16'd15);
         spi_write(AddrFraction, 16'd30148);
         spi_write(AddrControl, 16'h0004);
         #500;
@@ -546,6 +561,149 @@ module tb_sscg;
         $display("fractional-N: VCO %.2f ppm from 3.1840 GHz", ppm);
         check(ppm > -20.0 && ppm < 20.0, $sformatf("fractional-N: VCO %.2f ppm", ppm));
         expect_no_loss(10000.0, "fractional-N");
+      end
+
+      // frac_nint
+      // NINT 16 and NFRAC 6554 in fractional mode, 3.24 GHz
+      16: begin
+        power_up();
+        spi_write(AddrInteger, 16'd16);
+        spi_write(AddrFraction, 16'd6554);
+        spi_write(AddrControl, 16'h0004);
+        #500;
+        spi_write(AddrControl, 16'h0005);
+        expect_lock_from_reset("NINT 16, NFRAC 6554", lock_time);
+        measure_ppm(2560.0, 2.0e8 * (16.0 + 6554.0 / 32768.0), ppm);
+        $display("NINT 16, NFRAC 6554: VCO %.2f ppm from 3.2400 GHz", ppm);
+        check(ppm > -20.0 && ppm < 20.0, $sformatf("NINT 16, NFRAC 6554: VCO %.2f ppm", ppm));
+        check(cal_fail === 1'b0, "NINT 16, NFRAC 6554: cal_fail raised");
+        spi_read(AddrStatus, value);
+        check(value === 16'h0001, $sformatf("NINT 16, NFRAC 6554: status reads %h", value));
+        spi_read(AddrBandRead, value);
+        $display("NINT 16, NFRAC 6554: band %0d, target count %0d", value,
+                 dut.u_sequencer.target_q);
+        check(dut.u_sequencer.target_q === 14'd2074,
+              $sformatf("NINT 16, NFRAC 6554: band search target %0d, expected 2074",
+                        dut.u_sequencer.target_q));
+        expect_no_loss(10000.0, "NINT 16, NFRAC 6554");
+      end
+
+      // nint_range
+      // Ratios outside 15.6 to 16.4 are replaced by integer 16 and flagged
+      17: begin
+        power_up();
+        spi_write(AddrInteger, 16'd17);
+        spi_write(AddrControl, 16'h0000);
+        #500;
+        spi_write(AddrControl, 16'h0001);
+        expect_lock_from_reset("integer NINT 17", lock_time);
+        measure_ppm(2560.0, 3.2e9, ppm);
+        $display("integer NINT 17: VCO %.2f ppm from 3.2 GHz", ppm);
+        check(ppm > -20.0 && ppm < 20.0, $sformatf("integer NINT 17: VCO %.2f ppm", ppm));
+        spi_read(AddrStatus, value);
+        check(value === 16'h0009, $sformatf("integer NINT 17: status reads %h", value));
+        spi_read(AddrInteger, value);
+        check(value === 16'd17, $sformatf("integer NINT 17: NINT reads %0d", value));
+        expect_no_loss(5000.0, "integer NINT 17");
+
+        // 16.5 in fractional mode
+        spi_write(AddrControl, 16'h0004);
+        spi_write(AddrInteger, 16'd16);
+        spi_write(AddrFraction, 16'd16384);
+        #500;
+        spi_write(AddrControl, 16'h0005);
+        expect_lock_from_reset("NINT 16, NFRAC 16384", lock_time);
+        measure_ppm(2560.0, 3.2e9, ppm);
+        check(ppm > -20.0 && ppm < 20.0, $sformatf("NINT 16, NFRAC 16384: VCO %.2f ppm", ppm));
+        spi_read(AddrStatus, value);
+        check(value === 16'h0009, $sformatf("NINT 16, NFRAC 16384: status reads %h", value));
+        expect_no_loss(5000.0, "NINT 16, NFRAC 16384");
+
+        // 15.641: its full-depth spread would reach below 15.6, a quarter-depth one does not
+        spi_write(AddrControl, 16'h0004);
+        spi_write(AddrInteger, 16'd15);
+        spi_write(AddrFraction, 16'd21000);
+        #500;
+        spi_write(AddrControl, 16'h0005);
+        expect_lock_from_reset("NINT 15, NFRAC 21000, full depth", lock_time);
+        spi_read(AddrStatus, value);
+        check(value === 16'h0009,
+              $sformatf("NINT 15, NFRAC 21000, full depth: status reads %h", value));
+        spi_write(AddrControl, 16'h0004);
+        spi_write(AddrDepth, 16'd3);
+        #500;
+        spi_write(AddrControl, 16'h0005);
+        expect_lock_from_reset("NINT 15, NFRAC 21000, depth 3", lock_time);
+        measure_ppm(2560.0, 2.0e8 * (15.0 + 21000.0 / 32768.0), ppm);
+        $display("NINT 15, NFRAC 21000, depth 3: VCO %.2f ppm from 3.1282 GHz", ppm);
+        check(ppm > -20.0 && ppm < 20.0,
+              $sformatf("NINT 15, NFRAC 21000, depth 3: VCO %.2f ppm", ppm));
+        spi_read(AddrStatus, value);
+        check(value === 16'h0001,
+              $sformatf("NINT 15, NFRAC 21000, depth 3: status reads %h", value));
+        expect_no_loss(5000.0, "NINT 15, NFRAC 21000, depth 3");
+      end
+
+      // spread_depth
+      // Spread at depth 2 (2500 ppm nominal) from integer 16
+      18: begin
+        power_up();
+        spi_write(AddrDepth, 16'd2);
+        start_with_spread();
+        expect_lock_from_reset("depth 2", lock_time);
+        check(dut.u_sequencer.target_q === 14'd2045,
+              $sformatf("depth 2: band search target %0d, expected 2045",
+                        dut.u_sequencer.target_q));
+        // The MASH starts from a cleared state when spread comes on and issues 15 for its
+        // first cycles, which costs about 1.3 VCO/2 cycles of phase while the loop pulls it
+        // back, so we let that settle before the mean is taken.
+        #5000;
+        falls = lock_falls;
+        // The mean of the triangle is 800 steps of 210/256 below the top, less half an LSB
+        // for the truncation of F.
+        expected_ppm = ((15.0 + (32767.0 - 800.0 * 210.0 / 256.0 - 0.5) / 32768.0) / 16.0
+                        - 1.0) * 1e6;
+        measure_ppm(TrianglePeriod, 3.2e9, ppm);
+        $display("depth 2: mean VCO %.1f ppm from 3.2 GHz over one period, expected %.1f",
+                 ppm, expected_ppm);
+        check(ppm > expected_ppm - 20.0 && ppm < expected_ppm + 20.0,
+              $sformatf("depth 2: mean VCO %.1f ppm, expected %.1f", ppm, expected_ppm));
+        lowest = 32767;
+        start = $realtime;
+        while ($realtime - start < TrianglePeriod) begin
+          @(posedge clk_div);
+          if (dut.u_spread.frac_o < lowest) lowest = dut.u_spread.frac_o;
+        end
+        check(lowest >= 31453 && lowest <= 31455,
+              $sformatf("depth 2: triangle floor %0d, expected 31454 +- 1", lowest));
+        check(lock_falls == falls && lock === 1'b1,
+              $sformatf("depth 2: %0d losses of lock over two periods", lock_falls - falls));
+      end
+
+      // spread_frac
+      // Full-depth spread down from 16 + 1311/32768, across a whole ratio
+      19: begin
+        power_up();
+        spi_write(AddrInteger, 16'd16);
+        spi_write(AddrFraction, 16'd1311);
+        spi_write(AddrControl, 16'h0006);
+        #500;
+        spi_write(AddrControl, 16'h0007);
+        expect_lock_from_reset("spread from 16.04", lock_time);
+        #100;
+        falls = lock_falls;
+        expected_ppm = ((16.0 + (1311.0 - 32768.0 + 32767.0 - 800.0 * 419.0 / 256.0 - 0.5)
+                         / 32768.0) / 16.0 - 1.0) * 1e6;
+        measure_ppm(TrianglePeriod, 3.2e9, ppm);
+        $display("spread from 16.04: mean VCO %.1f ppm from 3.2 GHz over one period, expected %.1f",
+                 ppm, expected_ppm);
+        check(ppm > expected_ppm - 20.0 && ppm < expected_ppm + 20.0,
+              $sformatf("spread from 16.04: mean VCO %.1f ppm, expected %.1f", ppm,
+                        expected_ppm));
+        #(TrianglePeriod);
+        check(lock_falls == falls && lock === 1'b1 && cal_fail === 1'b0,
+              $sformatf("spread from 16.04: %0d losses of lock over two periods, cal_fail %b",
+                        lock_falls - falls, cal_fail));
       end
 
       default: check(1'b0, $sformatf("unknown case %s", test_case));
