@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import noise, transfer
+from model.corner import BenchError, Corner
+
+F = noise.OFFSETS_HZ
+LOW, HIGH = noise.BAND_HZ
+
+
+# integration to rms jitter
+
+def test_flat_profile():
+    level = 1e-14
+    expected = np.sqrt(level * (HIGH - LOW)) / (2 * np.pi * 1.6e9)
+    assert noise.jitter_s(F, np.full_like(F, level), 1.6e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_inverse_square_profile():
+    b = 1e-3
+    expected = np.sqrt(b * (1 / LOW - 1 / HIGH)) / (2 * np.pi * 3.2e9)
+    assert noise.jitter_s(F, b / F ** 2, 3.2e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_dbc_profile_reads_back():
+    spectrum = noise.profile_spectrum(((1e3, -100), (1e8, -150)), np.array([1e3, 1e5, 1e8]))
+    assert noise.ssb_dbc(spectrum) == pytest.approx([-100, -120, -150])
+
+
+def test_phases_carry_the_same_time_jitter_6_db_lower():
+    spectrum = 1e-3 / F ** 2 + 1e-15
+    phases = noise.to_phases(spectrum)
+    assert noise.ssb_dbc(phases) - noise.ssb_dbc(spectrum) == pytest.approx(np.full(F.size, -6.0206), abs=1e-3)
+    assert noise.jitter_s(F, phases, 1.6e9) == pytest.approx(noise.jitter_s(F, spectrum, 3.2e9), rel=1e-12)
+
+
+def test_white_edge_jitter_in_the_band():
+    sigma, rate = 0.3e-12, 1.6e9
+    spectrum = noise.edge_spectrum(sigma, rate, rate)
+    assert noise.jitter_s(F, spectrum, rate) == pytest.approx(sigma * np.sqrt(2 * (HIGH - LOW) / rate), rel=1e-9)
+
+
+# loop shaping
+
+def test_white_pump_current_in_band():
+    values = transfer.PLAN
+    current = 1e-23
+    at = np.array([1e4])
+    shaped = current * abs(transfer.from_pump_current(values, at)) ** 2
+    assert shaped[0] == pytest.approx(current * (2 * np.pi * values.ratio / values.icp_a) ** 2, rel=1e-3)
+
+
+# impulse sensitivity
+
+def synthetic_run(sensitivity, charge=10e-15, period=312.5e-12, cycles=400):
+    reference = np.arange(2 * cycles) * period / 2 + 1e-9
+    kicks = 2e-9 + np.arange(36) * (8.04 * period)
+    phases = 2 * np.pi * ((kicks - 1e-9) / period % 1)
+    steps = sensitivity(phases) * charge
+    shift = np.zeros_like(reference)
+    for kick, step in zip(kicks, steps):
+        shift[reference > kick] += step
+    return reference, reference - shift * period / (2 * np.pi), kicks, phases
+
+
+def test_isf_from_synthetic_kicks():
+    def known(x):
+        return 4e11 * np.sin(x) + 3e10 * np.cos(2 * x) + 1e10
+
+    reference, kicked, kicks, phases = synthetic_run(known)
+    measured_phases, measured = noise.impulse_sensitivity(reference, kicked, kicks, 10e-15)
+    assert measured_phases == pytest.approx(phases, abs=1e-9)
+    assert measured == pytest.approx(known(phases), rel=1e-6, abs=1e3)
+
+
+def test_cyclostationary_weighting():
+    x = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    flicker = np.ones((24, F.size)) * 1e-20
+    # a zero-mean sensitivity folds white noise but does not convert flicker
+    folded = noise.free_running(np.full(24, 1e-22), flicker, 5e11 * np.sin(x), F)
+    assert folded == pytest.approx(0.5 * (5e11) ** 2 * 1e-22 / (2 * np.pi * F) ** 2, rel=1e-9)
+    steady = noise.free_running(np.zeros(24), flicker, np.full(24, 2e10), F)
+    assert steady == pytest.approx((2e10) ** 2 * 1e-20 / (2 * np.pi * F) ** 2, rel=1e-9)
+
+
+# inputs that must fail
+
+def test_garbled_spectrum_fails():
+    with pytest.raises(ValueError):
+        noise.jitter_s(F, np.full_like(F, np.nan), 1.6e9)
+    with pytest.raises(ValueError):
+        noise.jitter_s(F, np.full(F.size - 1, 1e-15), 1.6e9)
+    with pytest.raises(ValueError):
+        noise.profile_spectrum(((1e6, -150), (1e3, -120)), F)
+
+
+def test_unpaired_crossings_fail():
+    reference, kicked, kicks, _ = synthetic_run(lambda x: 1e11 * np.sin(x))
+    with pytest.raises(BenchError):
+        noise.impulse_sensitivity(reference, kicked[:-3], kicks, 10e-15)
+
+
+def corner_in(folder):
+    return Corner(name="tt", vdd=1.8, header=Path(folder) / "h", netlist=Path(folder) / "n",
+                  folder=Path(folder), root=Path(folder))
+
+
+def test_missing_or_garbled_noise_file_fails(tmp_path):
+    corner = corner_in(tmp_path)
+    with pytest.raises(BenchError):
+        noise._spectrum(corner, "absent.txt")
+    (tmp_path / "garbled.txt").write_text("frequency onoise_spectrum\n1e3 nan?\n")
+    with pytest.raises(ValueError):
+        noise._spectrum(corner, "garbled.txt")
+    (tmp_path / "negative.txt").write_text("frequency onoise_spectrum\n1e3 1e-9\n1e4 -1e-9\n")
+    with pytest.raises(BenchError):
+        noise._spectrum(corner, "negative.txt")
+
+
+def test_missing_device_fails(tmp_path):
+    netlist = tmp_path / "n"
+    netlist.write_text(".subckt vco a b\nxm2 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(BenchError):
+        noise.device_line(netlist, "vco", "xm1")
+    assert noise.device_line(netlist, "vco", "xm2") == ("sky130_fd_pr__nfet_01v8", "w=1 l=0.15")
+
+
+def test_budget_refuses_bad_inputs(tmp_path):
+    corner = corner_in(tmp_path)
+    with pytest.raises(TypeError):
+        noise.jitter_budget(corner, {"kvco_hz_per_v": 1e8}, 0.85, 8)
+    with pytest.raises(ValueError):
+        noise.jitter_budget(corner, transfer.PLAN, 1.75, 8)
+    with pytest.raises(ValueError):
+        noise.jitter_budget(corner, transfer.PLAN, 0.9, 8, trim=16)
+
+
+def test_trim_from_pump_current():
+    assert noise.trim_for(200e-6 * (1 + 4 / 15)) == 4
+    assert noise.trim_for(200e-6) == 0
+    assert noise.trim_for(251e-6) == 4
+    assert noise.trim_for(190e-6) == 0
+    with pytest.raises(ValueError):
+        noise.trim_for(100e-6)
+
+
+def test_kicks_walk_once_round_the_cycle():
+    period = 1 / 3.2e9
+    times = noise.kick_times(20, 5e-9)
+    phases = np.sort((times - 5e-9) / period % 1)
+    assert np.diff(phases) == pytest.approx(np.full(19, 1 / 20), abs=1e-6)
+    assert np.all(np.diff(times) >= noise.KICK_SPACING_S - period)
+
+
+def test_edge_delays_from_synthetic_kicks():
+    period = 625e-12
+    reference = 1e-9 + np.arange(200) * period / 2
+    kicks = np.array([5.1e-9, 20.3e-9])
+    response = np.array([3e14, -1e14, 5e13])
+    kicked = reference.copy()
+    for kick in kicks:
+        following = np.flatnonzero(reference > kick)[:3]
+        kicked[following] += response * 1e-15
+    delays = noise.edge_sensitivity(reference, kicked, kicks, 1e-15, 4)
+    assert delays == pytest.approx(np.tile(np.append(response, 0), (2, 1)), rel=1e-6, abs=1e6)
+    with pytest.raises(BenchError):
+        noise.edge_sensitivity(reference, kicked, np.array([reference[-2]]), 1e-15, 4)
