@@ -38,7 +38,11 @@ vband15 band15 0 {code > 15 ? vdd : 0}
 
 .control
 set num_threads=1
-save tp tn vdd#branch
+save tp tn vdd#branch vctrl ibias xvco.tail xvco.tailg xvco.gph xvco.gpl xvco.gnh xvco.gnl
+save xvco.von xvco.vlo
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save band$b xvco.xb{$b}.sp xvco.xb{$b}.sn xvco.xb{$b}.bandb
+end
 
 * result table, freq[5*code + voltage index] in GHz
 * amp_band_min_v is the least swing over the points that fall inside 3.12 to 3.28 GHz, and
@@ -49,6 +53,9 @@ let freq = vector(85) * 0
 let amp = 0
 let amp_band_min_v = 1e9
 let idd_ma = 0
+let dev_vgs_max_v = 0
+let dev_vgd_max_v = 0
+let dev_vds_max_v = 0
 let idx = 0
 
 * Each point starts from the operating point and is measured over 20 cycles from 5 ns,
@@ -76,6 +83,85 @@ foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16
     meas tran vmin min v(tp) from=5n to=13n
     meas tran idd avg i(vdd) from=5n to=13n
     let swing = (vmax - vmin) / 2
+
+    * largest device voltages after start-up
+    * pair, tail, bias diode and varactors, then each band element's switch and inverter
+    let win = time ge 5n
+    let tail = v(xvco.tail)
+    let vgs = vecmax(abs(v(tn) - tail) * win)
+    let vgd = vecmax(abs(v(tn) - v(tp)) * win)
+    let vds = vgs
+    let cand = vecmax(abs(v(tp) - tail) * win)
+    if cand > vgs
+      let vgs = cand
+      let vds = cand
+    end
+    let cand = vecmax(abs(v(xvco.tailg)) * win)
+    if cand > vgs
+      let vgs = cand
+    end
+    let cand = vecmax(abs(v(xvco.tailg) - tail) * win)
+    if cand > vgd
+      let vgd = cand
+    end
+    let cand = vecmax(abs(tail) * win)
+    if cand > vds
+      let vds = cand
+    end
+    let cand = vecmax(abs(v(ibias)) * win)
+    if cand > vgs
+      let vgs = cand
+    end
+    foreach g gph gpl gnh gnl
+      let cand = vecmax(abs(v(xvco.$g) - v(vctrl)) * win)
+      if cand > vgs
+        let vgs = cand
+      end
+      if cand > vgd
+        let vgd = cand
+      end
+    end
+    foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let gate = v(band$b)
+      let ends = v(xvco.xb{$b}.sp)
+      let endn = v(xvco.xb{$b}.sn)
+      let inv = v(xvco.xb{$b}.bandb)
+      let cand = vecmax(abs(gate - v(xvco.von)) * win)
+      if cand > vgs
+        let vgs = cand
+      end
+      let cand = vecmax(abs(gate - v(xvco.vlo)) * win)
+      if cand > vgs
+        let vgs = cand
+      end
+      let cand = vecmax(abs(gate - endn) * win)
+      if cand > vgs
+        let vgs = cand
+      end
+      let cand = vecmax(abs(gate - ends) * win)
+      if cand > vgd
+        let vgd = cand
+      end
+      let cand = vecmax(abs(ends - endn) * win)
+      if cand > vds
+        let vds = cand
+      end
+      let cand = vecmax(abs(gate - inv) * win)
+      if cand > vgd
+        let vgd = cand
+      end
+      let cand = vecmax(abs(inv - v(xvco.von)) * win)
+      if cand > vds
+        let vds = cand
+      end
+      let cand = vecmax(abs(inv - v(xvco.vlo)) * win)
+      if cand > vds
+        let vds = cand
+      end
+    end
+    set gs = "$&vgs"
+    set gd = "$&vgd"
+    set ds = "$&vds"
     let supply = -1000 * idd
     set fs = "$&fghz"
     set ss = "$&swing"
@@ -90,6 +176,15 @@ foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16
     end
     if $fs >= 3.12 and $fs <= 3.28 and $ss < amp_band_min_v
       let amp_band_min_v = $ss
+    end
+    if $gs > dev_vgs_max_v
+      let dev_vgs_max_v = $gs
+    end
+    if $gd > dev_vgd_max_v
+      let dev_vgd_max_v = $gd
+    end
+    if $ds > dev_vds_max_v
+      let dev_vds_max_v = $ds
     end
     let idx = idx + 1
     destroy $run
@@ -149,5 +244,8 @@ echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
 echo "amp_v = $&amp_v"
 echo "amp_band_min_v = $&amp_band_min_v"
 echo "idd_ma = $&idd_ma"
+echo "dev_vgs_max_v = $&dev_vgs_max_v"
+echo "dev_vgd_max_v = $&dev_vgd_max_v"
+echo "dev_vds_max_v = $&dev_vds_max_v"
 .endc
 .end

@@ -7,14 +7,15 @@ xr1 vcp vzero vss sky130_fd_pr__res_high_po_0p35 l=6.87
 * C1: 80 pF as 44 plates of 30 x 30 um
 xc1 vzero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=44
 
-* C2: 5 pF
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 m=3
+* C2: 4.4 pF
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93 m=3
 
-* R3: 8 kohm
-xr3 vcp vctrl vss sky130_fd_pr__res_high_po_0p35 l=6.69
+* R3: 5 kohm
+xr3 vcp vctrl vss sky130_fd_pr__res_high_po_0p35 l=3.82
 
-* C3: 1.2 pF less the VCO's own input, about 0.5 pF at 0.85 V
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* C3: 0.5 pF here of 2.2 pF in all
+* The VCO holds 1.2 pF of C3 beside its varactors, and its varactors add about 0.5 pF at 0.85 V.
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * pre_en inverter
 xmi1 pre_enb pre_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

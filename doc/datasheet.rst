@@ -57,8 +57,9 @@ Blocks and ports
        vcp by a two-stage unity-gain buffer
    * - lf
      - vcp vzero vctrl vpre pre_en vdd vss
-     - R1 8.2 kohm, C1 80 pF, C2 5 pF, R3 8 kohm, C3 0.7 pF of MIM plus the
-       VCO input (1.2 pF in all). Transmission-gate presets to vpre
+     - R1 8.2 kohm, C1 80 pF, C2 4.4 pF, R3 5 kohm, C3 0.5 pF of MIM. The VCO
+       holds 1.2 pF more beside its varactors, so C3 is 2.2 pF in all with the
+       varactor input. Transmission-gate presets to vpre
    * - bias
      - en ibias_vco ibias_cml ibias_cp vpre pre_sel1 pre_sel0 vdd vss
      - constant-gm reference, 100 uA out of ibias_vco, 50 uA out of ibias_cp,

@@ -28,8 +28,10 @@ Findings on the plan
        spread when spread is on, and the Kvco counts move the band once if
        3.184 and 3.200 GHz do not both fit.
      - ``vco`` bench, ``spread_overlap_mhz`` held by a goal at every corner.
-       The forced worst alignment in the model and the half-step band grid in
-       the logic bench wait for the model and the sequencer.
+       The ``logic`` bench's ``half_step`` case offsets the band grid by half a
+       step, and the band check moves from band 8 to 9 before lock. The
+       ``model`` bench runs the spread with the band forced to the worst
+       permitted alignment on each side (MODEL_ALIGN).
    * - 2
      - With bypass toggling, the fourth 2/3 cell keeps running while bypassed
        and rejoins half a cycle off, so 16, 15, 17 comes out 8 short.
@@ -45,22 +47,31 @@ Findings on the plan
      - high
      - A reference-domain watchdog raises ``no_clock``, forces lock low and
        retries start-up. A count difference under 10 is a calibration failure.
-     - Waits for the sequencer, lock detector and logic bench.
+     - ``logic`` bench: ``no_vco`` (no_clock within 0.5 us, no unknown output,
+       also after a second reset), ``vco_stop`` (VCO stops 5 us after lock with
+       spread on; no_clock and lock low within 0.5 us, lock again after the
+       VCO returns) and ``zero_gain`` (calibration failure with trim 15).
    * - 4
      - The enable register sat in the clk_div domain, so the write that starts
        the VCO needed the VCO's own clock.
      - high
      - Registers are static configuration in the sck domain and drive the bias
        and pump enables directly. Reset values start and lock the IP.
-     - Waits for the register block and the Icarus power-up case.
+     - ``logic`` bench: ``power_up`` locks at 3.2 GHz with no write,
+       ``enable_cycle`` writes enable 0 and then 1 and locks again, and the
+       reset test counts unknown outputs (``logic_reset``).
    * - 5
      - Comparing the window count with the sum of issued ratios slips a whole
        ratio whenever a window edge is caught a cycle early, so loss of lock is
        declared every few microseconds with spread on.
      - high
      - The expected count comes from the programmed mean ratio.
-     - Waits for the lock detector. See also cases 1 and 2 of the second table,
-       which reopen this fix.
+     - Reopened by cases 1 and 2 of the second table. The lock detector now
+       compares each window with the ratios issued for exactly the cycles that
+       the counter counts, corrected by the MASH's known quantization phase.
+       ``logic`` bench: ``lock_skew`` runs spread for three triangle periods
+       with the skew between window and divided clock swept from -1.5 to
+       +1.5 ns with no loss of lock (worst window error 2.25 counts).
    * - 6
      - 2620 LSB in 1600 cycles is not a whole step. A step of 1 gives 3052 ppm,
        a step of 2 gives 6104 ppm.
@@ -123,8 +134,14 @@ Second reading of the plan
      - The lock detector gets a cycle-slip check: a running difference of
        reference and divided edges, never cleared between windows, declares
        loss when it moves by more than two.
-     - Waits for the lock detector. The rule is in its pending row, with a
-       test that saturates vctrl.
+     - The lock detector keeps an error that accumulates across windows and
+       is never cleared, and a slip check in the reference domain keeps a
+       balance of reference cycles against clk_div/4 edges while locked.
+       ``logic`` bench: ``lock_slow`` (VCO held at 3.195 GHz, loss after
+       5.95 us) and ``lock_step_rail`` (1 % step with vctrl at a rail, loss
+       after 2.05 us) raise loss within three windows, and ``lock_step`` (a
+       1 % step that the loop absorbs, worst window error 2.0 counts) does
+       not.
    * - 2
      - The expected count from the programmed mean ratio (15.96) is wrong
        before spread starts (ratio 16) and near the triangle's turn, where two
@@ -133,8 +150,12 @@ Second reading of the plan
      - high
      - The expected count is the sum of the ratios applied to the MMD during
        the same window, the integer ratio before spread included.
-     - Waits for the lock detector. Its test runs every window alignment over
-       several triangle periods.
+     - ``logic`` bench: ``lock_align`` starts windows in 16 of 16 positions
+       against the triangle over six periods, with three changes from the
+       integer ratio to spread, and sees no loss of lock. Both simpler
+       designs, tried on a copy, fail it (7 losses, errors up to 8.8 counts
+       from the programmed mean, and up to 17 counts from a synchronized sum
+       of issued ratios).
    * - 3
      - While the filter is preset for the Kvco counts, the PFD still drives the
        pump, which can push 400 uA against a preset buffer sized for 170 uA and

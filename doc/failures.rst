@@ -57,6 +57,15 @@ Swing lost in the band bank's bias resistors
   20 kohm from the open switches to their bias cost 4 to 7 % of the swing. They
   are 78 kohm now.
 
+Open band switches held 2.27 V from gate to drain
+  Their ends were biased at vdd and carried about 0.5 V of the tank swing with
+  the gate at vss. The ends are now pulled to 0.65 of vdd, which cost about
+  8 MHz of fmax at tt and 10 MHz at ss_hot.
+
+Closed band switches held 2.0 V from gate to source at ff_cold
+  Their ends dip about 0.1 V below vss while the gate sits at 1.89 V. The ends
+  are now pulled to 0.05 of vdd by a new tap of the varactor bias divider.
+
 MMD
 ---
 
@@ -147,6 +156,13 @@ Filter pole at 16.6 MHz, and C3 counted twice
   C3 is 1.2 pF including the VCO's input, which the VCO's own AC run puts at about
   0.5 pF at 0.85 V. The MIM part of C3 is now 0.7 pF and the filter bench loads
   vctrl with the VCO itself. The R3 and C3 pole of the loop values (8 kohm, 1.2 pF) is 16.6 MHz.
+
+18.8 mV of 6.4 GHz ripple on vctrl in the whole-transistor loop
+  The varactors' even-order current landed on 0.7 pF of MIM and 0.5 pF of
+  varactor behind R3. 1.2 pF of MIM now sits in the VCO beside the varactors,
+  the filter keeps 0.5 pF, and R3 and C2 were refitted (5 kohm, 4.4 pF) to hold
+  the transimpedance at 100 MHz. The ``vco_ripple`` bench went from 19.1 to
+  10.1 mV at tt (schematic), and the pole of R3 and C3 is now 14.8 MHz.
 
 Logic
 -----
