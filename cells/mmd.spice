@@ -100,17 +100,20 @@ xn1 y a low vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 xn2 low b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends mmd_nand
 
-* keeper: long channels, about a fifth of a minimum inverter
+* keeper: long channels, a fifth of a minimum inverter or less
+* The nfet is twice as long as the pfet because a 1 is written mostly through
+* a pfet, and with slow devices at -40 C and 1.71 V an l=1 nfet held it off.
 .subckt mmd_keeper a y vdd vss
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends mmd_keeper
 
 * Static load flop for p and bypass, with weak keepers. It is static
 * because restart can hold the chain for many microseconds.
 .subckt mmd_load d clk clkb q vdd vss
+* the pfet is wider because the nfet passes little of a 1 when cold
 xn1 d clkb ma vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp1 d clk ma vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp1 d clk ma vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv1 ma mb vdd vss mmd_inv
 xkeep1 mb ma vdd vss mmd_keeper
 * The slave is written as restart falls and must settle before the first

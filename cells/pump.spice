@@ -5,8 +5,10 @@
 
 * NMOS input mirror, self-biased cascode
 * The mirror unit (w=4 l=2) runs 3.3 uA, so 15 units take the 50 uA of ibias.
-* The 4 kohm drop sets the cascode gate about 0.2 V above the mirror gate.
-xrn ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=3.09
+* The 6 kohm drop sets the cascode gate about 0.3 V above the mirror gate.
+* With 0.2 V the sink slices left saturation at 400 uA with fast devices at
+* 125 C, because the shared cascode runs denser than the input one.
+xrn ibias vbn vss sky130_fd_pr__res_high_po_0p35 l=4.63
 xmndc vbn ibias nd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=15
 xmnd nd0 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=15
 
@@ -42,29 +44,35 @@ xmpt3 pcs gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 as=1.74 ad=1.74 ps=12.58 
 xmpc psw pbc pcs vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 as=2.175 ad=2.175 ps=15.58 pd=15.58 m=30
 
 * trim gate switches
+* vbp falls to about 0.45 V with slow devices at -40 C, too low for the
+* pfet alone to pass, so each source gate has an nfet beside it.
 xmti0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmtn0a gn0 trim0 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtn0b gn0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp0a gp0 trimb0 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtp0n gp0 trim0 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp0b gp0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti1n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti1p trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmtn1a gn1 trim1 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtn1b gn1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp1a gp1 trimb1 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtp1n gp1 trim1 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp1b gp1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti2n trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmtn2a gn2 trim2 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtn2b gn2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp2a gp2 trimb2 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtp2n gp2 trim2 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp2b gp2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti3n trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmti3p trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmtn3a gn3 trim3 vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtn3b gn3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp3a gp3 trimb3 vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtp3n gp3 trim3 vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmtp3b gp3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * steering pairs

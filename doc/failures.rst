@@ -69,6 +69,12 @@ Closed band switches held 2.0 V from gate to source at ff_cold
 MMD
 ---
 
+Load register never wrote a 1 with slow devices at -40 C and 1.71 V
+  Every period was 15 clocks. With pfet thresholds near 1.16 V the pass-gate
+  pfets could not overcome the l=1 keeper nfets, and the master and slave nodes
+  stopped near 0.7 V. The keeper nfet is now l=2 and the master pass-gate pfet
+  twice as wide.
+
 Extra divided edges at ss_hot in swallowing periods
   The loop from the gated clock through a0 and m1 back into cell 0 took 535 of
   625 ps, so cell 0 saw m1 twice. Cell 1's flop now gives m1 directly, restart is
@@ -135,6 +141,16 @@ PMOS steering switches dropped 0.31 V and switched slowly
   The regular PMOS threshold is close to 1 V in the kit's models. The switches
   are pfet_01v8_lvt (whose least length is 0.35 um).
 
+Up current 282 uA against 399 uA at trim 15, slow devices at -40 C and 1.71 V
+  vbp fell to 0.46 V, which the pfet trim switches could not pass, so the trim
+  source slices lost their gate bias. Each source gate switch now has an nfet
+  beside it.
+
+Down current 5 % short at trim 15 with fast devices at 125 C
+  The shared sink cascode runs denser than the input cascode, and with 0.2 V
+  across the bias resistor the sink slices fell into triode. The resistor is now
+  about 6 kohm, for about 0.3 V.
+
 Dump node 136 mV below vcp at 1.25 V at ss_hot
   The regular PMOS mirror load of the dump buffer pushed its input pair into
   triode. Low-threshold loads fixed it.
@@ -195,6 +211,16 @@ Loop bench
 Transient stopped at 125 ns with "timestep too small"
   A 100 MHz reference with 50 ps edges and a 20 ps step limit put two breakpoints
   a rounding error apart at the 13th edge. The reference now has 40 ps edges.
+
+Divided edge stepped by 7 ps at 4 us in the settling run
+  The settled lag moved from -2.4 to -9.8 ps with no input change while vctrl
+  held within 0.1 mV. The behavioural divider's edge moves less gate charge on
+  the PFD input than ngspice's default charge tolerance (10 fC), so the step
+  control ignored it and the PFD saw the edge on whatever part of the 50 ps
+  grid was left; the lag jumped when the step pattern changed. The settling
+  deck sets ``chgtol=1e-16``, and the lag now settles smoothly (-4.7 ps at tt,
+  0.04 ps spread over the last microsecond). A check run with a 10 ps step
+  lands within 1.3 ps of it.
 
 Ten-cycle runs at ff_cold started far from the preset voltage
   The operating point of the whole transistor loop does not converge at ff_cold
