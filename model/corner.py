@@ -21,9 +21,8 @@ BAND_BITS = 16
 VCTRL_FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 SPREAD_BOTTOM_FRACTION = 30148
 
-# VCO's load on vctrl: 1.2 pF of MIM beside the varactors and about 0.5 pF of
-# varactor input at 0.85 V, tt
-VCO_INPUT_F = 1.7e-12
+# varactor input on vctrl at 0.85 V, tt; the VCO's MIM on vctrl is measured with the filter
+VCO_INPUT_F = 0.5e-12
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -8,7 +8,7 @@ the sign of the first correction.
 
 import numpy as np
 
-from model import measure
+from model import compare, measure
 from model.blocks import pump_trim
 from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLANTED_LAG_S, PRESET_V,
                           REFERENCE_HZ, SPREAD_BOTTOM_FRACTION, VCO_INPUT_F, VCO_TARGET_HZ, BenchError,
@@ -16,6 +16,10 @@ from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLA
 
 
 # settling run: behavioural VCO and dividers, transistor PFD, pump, filter, bias
+
+SETTLE_CLOSE_S = 300e-9
+SETTLE_STOP_S = 5.3e-6
+
 
 def settling_deck(corner, tuning, close_s, stop_s):
     vdd = corner.vdd
@@ -25,7 +29,10 @@ def settling_deck(corner, tuning, close_s, stop_s):
     # start phase puts the first divided edge 100 ps after the first reference edge
     phase = -2 * np.pi * f_preset * (first_reference + PLANTED_LAG_S)
     return (corner.preamble("settling run, behavioural VCO and dividers")
-            + f"venable en 0 {vdd}\n"
+            + "* The divided edge moves a few fC, under the default chgtol of 10 fC, so the step control\n"
+            "* would ignore it and the PFD would see it on the 50 ps grid, several ps off.\n"
+            ".option chgtol=1e-16\n"
+            f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
             "* VCO bias input as the load of ibias_vco\n"
@@ -39,6 +46,8 @@ def settling_deck(corner, tuning, close_s, stop_s):
             "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
             "xfilter vcp vzero vctrl vpre pre_en vdd 0 lf\n"
             f"cvcoinput vctrl 0 {VCO_INPUT_F}\n"
+            "* the VCO cell's own vctrl decoupling\n"
+            "xvcodecoupling vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35\n"
             "* oscillator at the divided frequency, quadrature pair with amplitude control\n"
             f".func vclamp(v) = min(max(v, 0.3), 1.45)\n"
             f".func fdiv(v) = ({a:.9e}*vclamp(v)*vclamp(v) + {b:.9e}*vclamp(v) + {c:.9e})/{LOOP_RATIO}\n"
@@ -54,19 +63,29 @@ def settling_deck(corner, tuning, close_s, stop_s):
             ".endc\n.end\n")
 
 
-def settling_run(corner, tuning, close_s=300e-9, stop_s=5.3e-6, window_s=1e-6):
+def settling_run(corner, tuning, close_s=SETTLE_CLOSE_S, stop_s=SETTLE_STOP_S, window_s=1e-6):
     corner.run("settle", settling_deck(corner, tuning, close_s, stop_s))
     waves = corner.waves("settle.txt")
     t = waves["time"]
-    divider_edges = measure.crossings(t, column(waves, "div"), corner.vdd / 2)
-    last = divider_edges[divider_edges > stop_s - window_s]
+    references = measure.crossings(t, column(waves, "ref"), corner.vdd / 2)
+    references = references[references > close_s]
+    dividers = measure.crossings(t, column(waves, "div"), corner.vdd / 2)
+    last = dividers[dividers > stop_s - window_s]
     if last.size < 10:
         raise BenchError("the settling run gave too few divided edges in its last microsecond")
     f_divided = (last.size - 1) / (last[-1] - last[0])
     vctrl = column(waves, "vctrl")
+    static, spread = compare.static_phase(references, dividers, stop_s - window_s)
+
+    # the preset holds the filter until the close, so there is no drift to fit
     return {
         "lock_error_ppm": abs(measure.ppm_error(f_divided, REFERENCE_HZ)),
         "settle_vctrl_v": float(np.mean(vctrl[t > stop_s - window_s])),
+        "static_phase_s": static,
+        "static_phase_spread_s": spread,
+        "references": references,
+        "response": compare.responses(t, vctrl, column(waves, "vcp"), references, dividers,
+                                      LOOP_RATIO * np.arange(dividers.size), VCO_TARGET_HZ, fit_drift=False),
         "waves": waves,
     }
 
@@ -230,6 +249,10 @@ def ten_cycles(corner, tuning):
         corner, tuning, vlock, trim, first_divided, PLANTED_LAG_S, "ten_cycles")
     step, drift = correction(corner, waves, references)
     planted = float(dividers[0] - references[0])
+    t = waves["time"]
+    vco = measure.crossings(t, column(waves, "tp") - column(waves, "tn"), 0.0)
+    response = compare.responses(t, column(waves, "vctrl"), column(waves, "vcp"), references, vco,
+                                 np.arange(vco.size), VCO_TARGET_HZ)
     simulated_us = float(waves["time"][-1]) * 1e6
     result = {
         "trim": trim,
@@ -242,6 +265,9 @@ def ten_cycles(corner, tuning):
         "free_run_vco_ghz": f_free / 1e9,
         "transistor_cpu_s_per_us": corner.cpu["ten_cycles"] / simulated_us,
         "counts_integer": counts,
+        "references": references,
+        "planted_lag_s": planted,
+        "response": response,
     }
 
     # MASH at the bottom of the spread, same band

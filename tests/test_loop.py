@@ -137,3 +137,13 @@ def test_preset_check_catches_a_dropped_initial_condition():
         transistor.check_preset({"v(vctrl)": np.array([0.28, 0.3])}, 0.91, "run")
     with pytest.raises(corner.BenchError):
         transistor.check_preset({"v(vctrl)": np.array([0.93, 0.93])}, 0.91, "run")
+
+
+# Settling deck
+
+def test_settling_deck_resolves_the_divided_edge(tmp_path):
+    place = corner.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, tmp_path)
+    deck = transistor.settling_deck(place, tuning_line(gain=113e6), 300e-9, 5.3e-6)
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert ".option chgtol=1e-16" in options
+    assert "tran 50p 5.3e-06 0 50p" in deck

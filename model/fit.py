@@ -1,0 +1,335 @@
+"""Block figures that the loop model needs, measured on transistors at the corner."""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import measure
+from model.blocks import vco_deck
+from model.corner import BAND_BITS, VCO_INPUT_F, BenchError, column, trim_sources
+
+BAND_VOLTAGES = (0.55, 0.85, 1.15)
+PUMP_VOLTAGES = (0.55, 0.85, 1.15)
+TRIM_CODES = range(16)
+FILTER_NODES = {
+    frozenset(("vcp", "vzero")): "r1",
+    frozenset(("vzero", "vss")): "c1",
+    frozenset(("vcp", "vss")): "c2",
+    frozenset(("vcp", "vctrl")): "r3",
+    frozenset(("vctrl", "vss")): "c3",
+}
+
+
+@dataclass
+class BandTable:
+    """Frequency of every band at 0.55, 0.85 and 1.15 V, and the quadratic through them."""
+
+    frequencies: np.ndarray
+    voltages: tuple = BAND_VOLTAGES
+    shift_hz: float = 0.0
+
+    def __post_init__(self):
+        self.frequencies = np.asarray(self.frequencies, dtype=float)
+        if self.frequencies.shape != (BAND_BITS + 1, len(self.voltages)):
+            raise BenchError(f"band table has shape {self.frequencies.shape}, "
+                             f"needs {(BAND_BITS + 1, len(self.voltages))}")
+        if not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0):
+            raise BenchError("band table holds a frequency that is not a positive number")
+
+    def shifted(self, offset_hz):
+        return BandTable(self.frequencies, self.voltages, self.shift_hz + offset_hz)
+
+    def coefficients(self, code):
+        return np.polyfit(self.voltages, self.frequencies[code] + self.shift_hz, 2)
+
+    def frequency(self, code, v):
+        return np.polyval(self.coefficients(code), v)
+
+    def gain(self, code, v):
+        return np.polyval(np.polyder(self.coefficients(code)), v)
+
+    def step(self, code, v=0.85):
+        """Spacing to the next band down in frequency (the next code), or up at the last code."""
+        other = code + 1 if code < BAND_BITS else code - 1
+        return abs(float(self.frequency(code, v) - self.frequency(other, v)))
+
+    def voltage_for(self, code, f):
+        a, b, c = self.coefficients(code)
+        roots = np.roots([a, b, c - f])
+        real = [r.real for r in roots if abs(r.imag) < 1e-9 and 0.2 < r.real < 1.6]
+        if not real:
+            raise BenchError(f"band {code} cannot reach {f / 1e9:.4f} GHz")
+        return float(min(real, key=lambda r: abs(r - 0.85)))
+
+
+@dataclass
+class PumpTable:
+    """Current into vcp with up alone and with dn alone, for every trim, at 0.55, 0.85 and 1.15 V.
+
+    The signs are those of the circuit, so a pump whose steering is swapped has a
+    negative up current and a positive dn current.
+    """
+
+    up: np.ndarray
+    down: np.ndarray
+    idle: np.ndarray
+    voltages: tuple = PUMP_VOLTAGES
+
+    def at(self, trim, v=0.85):
+        return (float(np.interp(v, self.voltages, self.up[trim])),
+                float(np.interp(v, self.voltages, self.down[trim])))
+
+
+@dataclass
+class Blocks:
+    bands: BandTable
+    pump: PumpTable
+    pfd_clock_s: float
+    pfd_reset_s: float
+    mmd_delay_s: float
+    filter: dict = field(default_factory=dict)
+
+
+# VCO bands
+
+def measure_bands(corner, workers=2):
+    # every band writes its waveforms under its own name, so two can run side by side
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        rows = list(pool.map(lambda code: band_frequencies(corner, code), range(BAND_BITS + 1)))
+    return BandTable(np.array(rows))
+
+
+def band_frequencies(corner, code):
+    deck = vco_deck(corner, code, BAND_VOLTAGES).replace("wrdata vco_$vc", f"wrdata vco_{code:02d}_$vc")
+    corner.run(f"vco_band{code:02d}", deck)
+    result = []
+    for v in BAND_VOLTAGES:
+        waves = corner.waves(f"vco_{code:02d}_{v:.3f}")
+        t = waves["time"]
+        keep = t > 6e-9
+        difference = column(waves, "tp")[keep] - column(waves, "tn")[keep]
+        result.append(measure.frequency(t[keep], difference, 0.0))
+    return result
+
+
+# pump currents
+
+def pump_deck(corner):
+    """The pump with its bias block, switches held and vcp swept, at every trim.
+
+    Each sweep starts with gmin stepping, which costs about 1.5 s a sweep. A transient stepping
+    through the states was tried and the up current had not settled after 300 ns.
+    """
+    vdd = corner.vdd
+    sweep = f"dc vforce {PUMP_VOLTAGES[0]} {PUMP_VOLTAGES[-1]} {PUMP_VOLTAGES[1] - PUMP_VOLTAGES[0]:.3f}\n"
+    steps = [sweep + "wrdata pump_idle i(vforce)\ndestroy all\n"]
+    for trim in TRIM_CODES:
+        steps.append("".join(f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}\n" for bit in range(4)))
+        for state, (up, down) in (("up", (1, 0)), ("down", (0, 1))):
+            steps.append(f"alter vup dc={vdd * up}\nalter vupb dc={vdd * (1 - up)}\n"
+                         f"alter vdn dc={vdd * down}\nalter vdnb dc={vdd * (1 - down)}\n"
+                         + sweep + f"wrdata pump_{state}_{trim:02d} i(vforce)\ndestroy all\n")
+    return (corner.preamble("pump currents at every trim, switches held, vcp forced")
+            + f"venable en 0 {vdd}\n"
+            f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
+            "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
+            "* VCO tail diode and CML gate load on the other bias outputs\n"
+            "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            "ccml ibias_cml 0 2p\n"
+            + trim_sources(0, vdd)
+            + f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+            "vforce vcp 0 0.85\n"
+            "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
+            ".control\n" + "".join(steps) + ".endc\n.end\n")
+
+
+def sweep_current(corner, name):
+    waves = corner.waves(name)
+    # i(vforce) is the current that the pump drives into vcp
+    current = column(waves, "i(vforce)")
+    if current.size != len(PUMP_VOLTAGES):
+        raise BenchError(f"the pump sweep {name} gave {current.size} points, needs {len(PUMP_VOLTAGES)}")
+    return current
+
+
+def measure_pump(corner):
+    corner.run("pump_currents", pump_deck(corner))
+    up = np.array([sweep_current(corner, f"pump_up_{trim:02d}") for trim in TRIM_CODES])
+    down = np.array([sweep_current(corner, f"pump_down_{trim:02d}") for trim in TRIM_CODES])
+    idle = np.tile(sweep_current(corner, "pump_idle"), (len(TRIM_CODES), 1))
+    return PumpTable(up, down, idle)
+
+
+# PFD and MMD timing
+
+def timing_deck(corner):
+    vdd = corner.vdd
+    return (corner.preamble("PFD reset delay and MMD delay")
+            + "* ref leads div by 200 ps, PFD loaded by the pump\n"
+            f"vref refs 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)\n"
+            f"vdiv divs 0 pulse(0 {vdd} 1.2n 40p 40p 4.96n 10n)\n"
+            "rref refs ref 50\nrdiv divs div 50\nvrst rst 0 0\n"
+            "xpfd ref div rst up upb dn dnb vdd 0 pfd\n"
+            "ipump 0 ibias_cp 50u\n"
+            f"ven en 0 {vdd}\n"
+            + trim_sources(8, vdd)
+            + "vcp vcp 0 0.85\n"
+            "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
+            "* MMD at ratio 16 behind its feedback buffer, clocked like the divide-by-2 outputs\n"
+            f"vip ips 0 sin({vdd - 0.25} 0.25 1.6g 0 0 0)\n"
+            f"vin ins 0 sin({vdd - 0.25} 0.25 1.6g 0 0 180)\n"
+            "rip ips ip 450\nrin ins in 450\n"
+            "icml vdd ibias_cml 50u\n"
+            "xcmldiode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            "xfeedback ip in ck ibias_cml vdd 0 qbuf\n"
+            "vp3 p3 0 0\nvp2 p2 0 0\nvp1 p1 0 0\nvp0 p0 0 0\nvbypass bypass 0 0\n"
+            f"vrestart restart 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)\n"
+            "xmmd ck p3 p2 p1 p0 bypass restart div_mmd vdd 0 mmd\n"
+            "cdiv div_mmd 0 20f\n"
+            ".control\n"
+            "tran 5p 26n 0 5p\n"
+            "wrdata timing v(ref) v(div) v(up) v(dn) v(ck) v(div_mmd)\n"
+            ".endc\n.end\n")
+
+
+def edges(t, v, level, edge="rise"):
+    found = measure.crossings(t, v, level, edge)
+    if found.size == 0:
+        raise BenchError(f"no {edge} edge at {level:.2f} V in the timing run")
+    return found
+
+
+def measure_timing(corner):
+    corner.run("timing", timing_deck(corner))
+    waves = corner.waves("timing")
+    t = waves["time"]
+    half = corner.vdd / 2
+
+    # second reference cycle, away from the operating point
+    ref = edges(t, column(waves, "ref"), half)
+    div = edges(t, column(waves, "div"), half)
+    up_rise = edges(t, column(waves, "up"), half)
+    up_fall = edges(t, column(waves, "up"), half, "fall")
+    down_rise = edges(t, column(waves, "dn"), half)
+    ref_edge = ref[(ref > 10e-9) & (ref < 12e-9)]
+    div_edge = div[(div > 10e-9) & (div < 12e-9)]
+    if ref_edge.size != 1 or div_edge.size != 1:
+        raise BenchError("the PFD run gave no single ref and div edge in its second cycle")
+    up_on = up_rise[up_rise > ref_edge[0]][0]
+    down_on = down_rise[down_rise > div_edge[0]][0]
+    up_off = up_fall[up_fall > down_on][0]
+    clock_s = float(up_on - ref_edge[0])
+    reset_s = float(up_off - down_on)
+
+    # MMD: divided rising edge against the last clock rising edge before it
+    clock = edges(t, column(waves, "ck"), half)
+    divided = edges(t, column(waves, "div_mmd"), half)
+    divided = divided[divided > 3e-9]
+    if divided.size < 2:
+        raise BenchError("the MMD gave fewer than two divided edges in the timing run")
+    period = float(np.median(np.diff(divided)))
+    if abs(period * 1.6e9 - 16) > 0.05:
+        raise BenchError(f"the MMD at ratio 16 gave a {period * 1e9:.3f} ns period")
+    delays = [edge - clock[clock < edge][-1] for edge in divided]
+    return clock_s, reset_s, float(np.median(delays))
+
+
+# loop filter
+
+def subcircuit_body(netlist_text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no {name} subcircuit in the netlist")
+    return match.group(2)
+
+
+def filter_elements(netlist_text):
+    """Passive elements of the lf cell by the nodes they join, and the VCO's own C3 beside its varactors."""
+    lines = subcircuit_body(netlist_text, "lf").splitlines()
+    if re.search(r"^\.subckt\s+vco\s", netlist_text, re.M | re.I):
+        lines += [line for line in subcircuit_body(netlist_text, "vco").splitlines()
+                  if line.split()[1:3] in (["vctrl", "vss"], ["vss", "vctrl"])]
+    found = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower()
+        if name.startswith("x") and ("res_" in line or "cap_" in line):
+            nodes = fields[1:3]
+        elif name.startswith(("c", "r")):
+            nodes = fields[1:3]
+        else:
+            continue
+        role = FILTER_NODES.get(frozenset(nodes))
+        if role:
+            found.append((role, line.strip(), nodes))
+    roles = {role for role, _, _ in found}
+    missing = set(FILTER_NODES.values()) - roles
+    if missing:
+        raise BenchError(f"the lf cell has no element for {', '.join(sorted(missing))}")
+    return found
+
+
+def filter_deck(corner, elements):
+    lines = []
+    for index, (_, line, nodes) in enumerate(elements):
+        fields = line.split()
+        # the element's first node that is not vss is driven, everything else is grounded
+        driven = next(node for node in nodes if node != "vss")
+        pins = [f"a{index}" if node == driven and position == nodes.index(driven) else "0"
+                for position, node in enumerate(nodes)]
+        rest = fields[3:]
+        if fields[0].lower().startswith("x"):
+            # a kit resistor has a third node, its substrate
+            model = next(position for position, text in enumerate(fields) if text.startswith("sky130_"))
+            rest = ["0"] * (model - 3) + fields[model:]
+        lines.append(" ".join([f"{fields[0]}_{index}"] + pins + rest) + "\n")
+        lines.append(f"vs{index} a{index} 0 dc 0 ac 1\n")
+    saves = " ".join(f"real(i(vs{index})) imag(i(vs{index}))" for index in range(len(elements)))
+    return (corner.preamble("loop filter elements one by one")
+            + "".join(lines)
+            + ".control\n"
+            "ac dec 1 1k 1meg\n"
+            f"wrdata filter_ac {saves}\n"
+            ".endc\n.end\n")
+
+
+def measure_filter(corner):
+    elements = filter_elements(corner.netlist.read_text(errors="replace"))
+    corner.run("filter_elements", filter_deck(corner, elements))
+    waves = corner.waves("filter_ac")
+    frequency = waves["frequency"] if "frequency" in waves else waves["time"]
+    if frequency.size < 2:
+        raise BenchError(f"the filter AC run gave {frequency.size} points")
+    values = {"r1": [], "c1": [], "c2": [], "r3": [], "c3": []}
+    for index, (role, _, _) in enumerate(elements):
+        real = column(waves, f"real(i(vs{index}))")
+        imaginary = column(waves, f"imag(i(vs{index}))")
+        # the source's current flows into its positive node, so the element's admittance is -i
+        admittance = -(real + 1j * imaginary)
+        if role.startswith("r"):
+            values[role].append(1 / admittance[0].real)
+        else:
+            values[role].append(admittance[-1].imag / (2 * np.pi * frequency[-1]))
+    result = {}
+    for role, parts in values.items():
+        if role.startswith("r"):
+            result[role] = 1 / sum(1 / part for part in parts)
+        else:
+            result[role] = sum(parts)
+    # the varactors' input sits on vctrl beside C3
+    result["c3"] += VCO_INPUT_F
+    for role, value in result.items():
+        if not np.isfinite(value) or value <= 0:
+            raise BenchError(f"filter element {role} measured {value}")
+    return result
+
+
+def measure_blocks(corner):
+    bands = measure_bands(corner)
+    pump = measure_pump(corner)
+    clock_s, reset_s, mmd_s = measure_timing(corner)
+    return Blocks(bands, pump, clock_s, reset_s, mmd_s, measure_filter(corner))
