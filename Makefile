@@ -24,7 +24,7 @@ $(SETUP): requirements.txt
 	  apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; \
 	fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog vvp openvaf yosys $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp verilator openvaf yosys $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@mkdir -p $(dir $@) && touch $@

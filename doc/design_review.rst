@@ -67,8 +67,9 @@ Findings on the plan
      - high
      - The expected count comes from the programmed mean ratio.
      - Reopened by cases 1 and 2 of the second table. The lock detector now
-       compares each window with the ratios issued for exactly the cycles that
-       the counter counts, corrected by the MASH's known quantization phase.
+       sums the ideal ratio, the MASH's input before quantization, over exactly
+       the 256 divided cycles of each window, so that only the counter's one
+       count separates it from the count in lock.
        ``logic`` bench: ``lock_skew`` runs spread for three triangle periods
        with the skew between window and divided clock swept from -1.5 to
        +1.5 ns with no loss of lock (worst window error 2.25 counts).
@@ -93,7 +94,9 @@ Findings on the plan
      - The loop closes by restarting the MMD on a reference edge. Settling is
        budgeted at 6 us.
      - The settling run of the ``loop`` bench closes from preset with a 100 ps
-       phase error. Lock from reset waits for the model.
+       phase error. The ``model`` bench runs lock from reset through the
+       control logic with the band table shifted to put the target 0.6 of a
+       band step above and below the preset frequency (MODEL8).
    * - 9
      - The CI critical path was about an hour, not 30 minutes.
      - medium
@@ -112,7 +115,8 @@ Findings on the plan
      - 5000 ppm triangle spread gives only 8.8 dB at the 1.6 GHz phases.
      - note
      - The reduction is judged at 3.2 GHz and reported at the phases.
-     - Waits for the model.
+     - ``model`` bench: ``spread_reduction_db`` at 3.2 GHz and the phases'
+       figure beside it (MODEL11).
 
 Second reading of the plan
 --------------------------
@@ -134,8 +138,8 @@ Second reading of the plan
      - The lock detector gets a cycle-slip check: a running difference of
        reference and divided edges, never cleared between windows, declares
        loss when it moves by more than two.
-     - The lock detector keeps an error that accumulates across windows and
-       is never cleared, and a slip check in the reference domain keeps a
+     - The lock detector keeps an error that accumulates across windows,
+       leaking two counts a window and never cleared, and a slip check in the reference domain keeps a
        balance of reference cycles against clk_div/4 edges while locked.
        ``logic`` bench: ``lock_slow`` (VCO held at 3.195 GHz, loss after
        5.95 us) and ``lock_step_rail`` (1 % step with vctrl at a rail, loss
@@ -167,3 +171,81 @@ Second reading of the plan
      - ``preset`` bench: bias, PFD in reset, pump and filter on transistors
        with the reference running, error at 300 ns for the 0.55 and 1.15 V
        taps.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Seen
+     - Fix
+     - Covered by
+   * - A
+     - ``make`` ended in Error 1 because two loop rows printed nothing.
+     - The ``loop`` bench prints every row it owns, and the main job ends 0
+       when every row has a figure, met or missed.
+     - ``make`` on a fresh clone (LOOP_RUN).
+   * - B
+     - 18.8 mV of 6.4 GHz ripple on vctrl.
+     - 1.2 pF of C3 moved into the VCO beside the varactors, R3 and C2
+       refitted (5 kohm, 4.4 pF).
+     - ``vco_ripple`` bench (stretch row), ``filter`` bench, and the vctrl
+       injection term of the noise budget.
+   * - C
+     - Open band switches saw about vdd + 0.6 V.
+     - Band-switch ends biased at 0.65 and 0.05 of vdd.
+     - ``vco`` bench rows ``vco_device_vgs``, ``vco_device_vgd`` and
+       ``vco_device_vds`` at every corner and crossing, against the 1.95 V of
+       the kit's documentation.
+   * - D
+     - The settling run's divided edge stepped by about 10 ps near 4 us.
+     - A simulator artefact: the behavioural divider's edge moved less charge
+       than ngspice's charge tolerance. The settling deck sets ``chgtol``.
+     - ``loop`` bench, ``static_phase_error_ps`` (stretch).
+   * - E
+     - fmax at ss_hot has 23 MHz of margin before the divide-by-2 is drawn.
+     - The band-switch bias of C took 10 MHz more. The drawn divide-by-2
+       must hold the rest.
+     - ``vco`` bench at ss_hot. The layout waits, noted in its pending row.
+   * - F
+     - Quadrature phase error 2.48 to 2.50 degrees on the schematic.
+     - None yet.
+     - ``divider`` bench, 20 samples. The layout waits.
+   * - G
+     - The loop bench ran 17 minutes under a 60-minute time-out.
+     - Each bench's time-out is at least twice its wall time in a whole run.
+     - ``minutes`` in ``signoff/sscg.toml``.
+
+Review of the work after the first loop
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Covered by
+   * - 1
+     - A saturated VCO 1560 ppm slow, and a 1 % step the loop absorbs.
+     - ``logic`` bench cases ``lock_slow``, ``lock_step_rail`` and
+       ``lock_step``.
+   * - 2
+     - The model's agreement judged point by point on vctrl, or on the raw
+       phase, would pass a 40 % gain error.
+     - ``model/compare.py`` reads the correction once a reference cycle, and
+       its pytest cases fail a 40 % gain error in both run types.
+   * - 3
+     - A model fault reruns the whole ``model`` bench at three corners.
+     - The bench runs lock first and ends there when the model does not lock.
+       A run through the control logic also stops once vctrl reaches a rail.
+   * - 4
+     - The spur and power benches need operating points that no other bench
+       may hand them.
+     - Waits for those benches.
+   * - 5
+     - The routes from the divide-by-2 to the six buffers are drawn nowhere.
+     - Waits for the drawn blocks.

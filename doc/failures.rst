@@ -231,3 +231,35 @@ Ten-cycle runs at ff_cold started far from the preset voltage
   tank with a short current pulse, and stops with an error when vctrl does not
   start at the preset voltage.
 
+
+Model read 24 % off the transistors in the ten-cycle phase
+  The filter fit took C3 from the lf cell only (1.0 pF), but the VCO cell holds
+  another 1.2 pF of MIM from vctrl to vss beside its varactors. The fit now adds
+  the VCO cell's vctrl-to-vss capacitors (2.22 pF at tt), and the phase form fell
+  to 5.5 % on the same transistor waveforms.
+
+Model's planted lag landed at 90 ps instead of 100 ps
+  The model's divided edges fall on its 10 ps time steps, and the reference edge
+  moves those steps. Short runs up to the first divided edge now move the
+  reference edge by the miss, and the lag lands within 0.05 ps of the
+  transistors' (116.05 against 116.1 ps at tt).
+
+Loop model
+----------
+
+A 3.2 GHz quadrature oscillator ran 1300 ppm slow
+  Trapezoidal integration at 50 steps a cycle shifts the frequency of a
+  rotating pair. The Verilog-A pair now rotates only at the offset from a
+  3.2 GHz carrier computed from absolute time, so its state stays slow and
+  bounded.
+
+The control logic's co-simulation doubled the model's CPU
+  An Icarus image under d_cosim is called at every time step. The spread logic
+  alone now runs as a Verilator library. The Verilator build of the whole
+  control logic ran the MMD but never left the first band-search step, while
+  the Icarus image locks, so the lock runs keep Icarus. The cause is not found
+  and the bench's CPU stands in ``signoff/pending``.
+
+No divided clock from power-up in the model
+  The behavioural MMD stayed unknown until a restart pulse, so the watchdog
+  fired. It now starts at the beginning of a cycle of 16.

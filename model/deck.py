@@ -17,6 +17,8 @@ PUMP_EDGE_S = 20e-12
 # the adc bridge finds the VCO's crossings on time points, so its edges move by up to one step
 MAX_STEP_S = 10e-12
 SAMPLE_S = 1e-9
+PLACE_ATTEMPTS = 6
+PLACE_TOLERANCE_S = 1e-12
 PRESET_SWITCH_OHM = 200
 # vctrl this close to a rail ends a run through the control logic
 RAIL_MARGIN_V = 0.2
@@ -102,7 +104,8 @@ def band_levels(code, vdd):
 
 
 def vco_model_card(blocks, shift_hz):
-    values = [f"fcarrier={VCO_TARGET_HZ:.6e}", f"shift={shift_hz:.6e}"]
+    values = [f"fcarrier={VCO_TARGET_HZ:.6e}", f"shift={shift_hz:.6e}",
+              f"lag_share={blocks.lag.share:.6f}", f"lag_tau={blocks.lag.tau_s:.6e}"]
     for code in range(BAND_BITS + 1):
         for v, f in zip(BAND_VOLTAGES, blocks.bands.frequencies[code]):
             values.append(f"f{round(v * 100):03d}_{code}={f + blocks.bands.shift_hz:.9e}")
@@ -332,6 +335,36 @@ def rising_edges(t, v, level):
     return measure.crossings(t, v, level, "rise")
 
 
+def first_lag(corner, blocks, band, trim, preset_v, restart_s, reset_release_s, first_reference, label):
+    stop = first_reference + 1e-9
+    setup = Setup(band, trim, preset_v, restart_s, reset_release_s, 40e-12, first_reference, stop)
+    corner.run(label, deck(corner, blocks, setup, label, sampled=False))
+    waves = read_waves(corner, f"{label}.txt")
+    references = rising_edges(waves["time"], column(waves, "ref"), corner.vdd / 2)
+    divided = rising_edges(waves["time"], column(waves, "diva"), 0.5)
+    divided = divided[divided > restart_s]
+    if references.size == 0 or divided.size == 0:
+        raise BenchError(f"the placing run {label} gave {references.size} reference and {divided.size} divided edges")
+    return float(divided[0] - references[0])
+
+
+def place_reference(corner, blocks, band, trim, preset_v, restart_s, reset_release_s, first_reference, lag_s,
+                    label):
+    best = None
+    for _ in range(PLACE_ATTEMPTS):
+        lag = first_lag(corner, blocks, band, trim, preset_v, restart_s, reset_release_s, first_reference,
+                        f"{label}_place")
+        miss = lag - lag_s
+        if best is None or abs(miss) < abs(best[1]):
+            best = (first_reference, miss)
+        if abs(miss) < PLACE_TOLERANCE_S:
+            break
+        first_reference += miss
+        if not reset_release_s < first_reference:
+            break
+    return best[0]
+
+
 def fixed_band_run(corner, blocks, band, trim, preset_v, reset_release_s, lag_s, stop_s,
                    restart_s=20e-9, label="model_fixed"):
     """The model with the logic bypassed, for comparison with a transistor run.
@@ -342,9 +375,13 @@ def fixed_band_run(corner, blocks, band, trim, preset_v, reset_release_s, lag_s,
     releases the PFD's reset at reset_release_s (which must fall before that reference
     edge), and runs to stop_s.
 
+    The divided edges land on time points, and the reference edge moves those points, so the
+    simulated lag can miss lag_s by up to MAX_STEP_S. Short runs up to the first divided edge
+    move the reference edge by the miss until the lag is within PLACE_TOLERANCE_S, and the
+    whole run takes the best place found.
+
     blocks comes from model.fit.measure_blocks at the same corner, and build(corner) must have
-    run in the corner's folder. The divided edges land on time points, so the simulated lag
-    can differ from lag_s by up to MAX_STEP_S.
+    run in the corner's folder.
 
     Returns a dict of numpy arrays: time, vctrl, vcp (every step, in s and V), div_edges and
     reference_edges (rising edges, in s), and planted_lag_s as simulated (the first divided
@@ -363,6 +400,8 @@ def fixed_band_run(corner, blocks, band, trim, preset_v, reset_release_s, lag_s,
         raise BenchError(f"the PFD reset release at {reset_release_s:.3e} s is not before the first reference edge "
                          f"at {first_reference:.3e} s")
 
+    first_reference = place_reference(corner, blocks, band, trim, preset_v, restart_s, reset_release_s,
+                                      first_reference, lag_s, label)
     setup = Setup(band, trim, preset_v, restart_s, reset_release_s, 40e-12, first_reference, stop_s)
     corner.run(label, deck(corner, blocks, setup, label, sampled=False))
     waves = read_waves(corner, f"{label}.txt")

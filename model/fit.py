@@ -8,7 +8,8 @@ import numpy as np
 
 from model import measure
 from model.blocks import vco_deck
-from model.corner import BAND_BITS, VCO_INPUT_F, BenchError, column, trim_sources
+from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_TARGET_HZ, BenchError, band_ports, band_sources,
+                          column, trim_sources)
 
 BAND_VOLTAGES = (0.55, 0.85, 1.15)
 PUMP_VOLTAGES = (0.55, 0.85, 1.15)
@@ -83,6 +84,15 @@ class PumpTable:
 
 
 @dataclass
+class TuningLag:
+    """The VCO's frequency follows (1 - share) of a vctrl step at once and the rest with time constant tau_s."""
+
+    share: float = 0.0
+    tau_s: float = 1e-9
+    residual: float = 0.0
+
+
+@dataclass
 class Blocks:
     bands: BandTable
     pump: PumpTable
@@ -90,6 +100,7 @@ class Blocks:
     pfd_reset_s: float
     mmd_delay_s: float
     filter: dict = field(default_factory=dict)
+    lag: TuningLag = field(default_factory=TuningLag)
 
 
 # VCO bands
@@ -328,8 +339,96 @@ def measure_filter(corner):
     return result
 
 
+# VCO tuning lag
+
+LAG_STEP_V = 0.02
+LAG_STEP_AT_S = 8e-9
+LAG_STOP_S = 36e-9
+
+
+def lag_deck(corner, code, vctrl_v):
+    """Two copies of the VCO, and a small vctrl step on the second.
+
+    The step's response is the difference of their phases. Both copies share the time grid,
+    so the start-up ring after the tank kick and the integration error cancel in it.
+    """
+    vdd = corner.vdd
+    copies = []
+    for name, step in (("a", 0.0), ("b", LAG_STEP_V)):
+        copies.append(f"* copy {name}\n"
+                      f"xbias_{name} en ibias_vco_{name} ibias_cml_{name} ibias_cp_{name} vpre_{name} "
+                      "sel1 sel0 vdd 0 bias\n"
+                      f"xcpload_{name} ibias_cp_{name} ibias_cp_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
+                      "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+                      f"xcoil_{name} tp_{name} tn_{name} vdd coil\n"
+                      f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} vdd 0 vco\n"
+                      f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
+                      "vdd 0 div2\n"
+                      f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {LAG_STEP_AT_S:.6e} {vctrl_v:.6f} "
+                      f"{LAG_STEP_AT_S + 20e-12:.6e} {vctrl_v + step:.6f})\n"
+                      f"ikick_{name} tp_{name} 0 pulse(0 2m 10p 10p 10p 100p 1)\n")
+    return (corner.preamble(f"VCO frequency after a {LAG_STEP_V * 1e3:.0f} mV vctrl step at band {code}")
+            + f"venable en 0 {vdd}\n"
+            f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
+            + band_sources(code, vdd)
+            + "".join(copies)
+            + ".control\n"
+            f"tran 4p {LAG_STOP_S:.6e} 0 4p\n"
+            "wrdata vco_lag v(tp_a) v(tn_a) v(tp_b) v(tn_b)\n"
+            ".endc\n.end\n")
+
+
+def fit_lag(seconds, cycles):
+    """Fit the cycles gained after the step to an instant part and a first-order lag.
+
+    For a step the gain is k (s - share tau (1 - exp(-s / tau))), which is linear in k and
+    k share for every tau, so tau is searched on a grid. A lag slower than the record cannot
+    be told from a change of gain, so tau stops at the record's length.
+    """
+    best = None
+    for tau in np.geomspace(0.2e-9, float(seconds[-1]), 200):
+        design = np.column_stack([seconds, tau * (1 - np.exp(-seconds / tau))])
+        coefficients, *_ = np.linalg.lstsq(design, cycles, rcond=None)
+        error = float(np.sqrt(np.mean((design @ coefficients - cycles) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, tau, coefficients)
+    error, tau, (gain, lagging) = best
+    if gain <= 0:
+        raise BenchError(f"the vctrl step moved the VCO the wrong way ({gain:.3e} cycles/s)")
+    return TuningLag(share=float(-lagging / gain), tau_s=float(tau), residual=error / float(np.max(np.abs(cycles))))
+
+
+def measure_lag(corner, bands):
+    """The lag at the band and voltage that put the VCO on its target."""
+    code = int(np.argmin([abs(bands.frequency(code, PRESET_V) - VCO_TARGET_HZ) for code in range(BAND_BITS + 1)]))
+    vctrl_v = bands.voltage_for(code, VCO_TARGET_HZ)
+    corner.run("vco_lag", lag_deck(corner, code, vctrl_v))
+    waves = corner.waves("vco_lag")
+    t = waves["time"]
+    steady = []
+    for name in ("a", "b"):
+        rises = measure.crossings(t, column(waves, f"tp_{name}") - column(waves, f"tn_{name}"), 0.0)
+        steady.append(rises[rises > LAG_STEP_AT_S - 2e-9])
+    count = min(side.size for side in steady)
+    if count < 50:
+        raise BenchError(f"the lag run gave only {count} VCO cycles after the step")
+    first, second = (side[:count] for side in steady)
+    if abs(second[0] - first[0]) > 0.25 / VCO_TARGET_HZ:
+        raise BenchError("the two copies of the lag run were out of step before the vctrl step")
+    after = first > LAG_STEP_AT_S + 20e-12
+    # the stepped copy's edges come early by the cycles it has gained
+    gained = -(second - first) * VCO_TARGET_HZ
+    gained = gained - np.mean(gained[~after][-5:])
+    lag = fit_lag(first[after] - LAG_STEP_AT_S, gained[after])
+    if not 0 <= lag.share <= 1 or lag.residual > 0.05:
+        raise BenchError(f"the VCO's response to a vctrl step does not fit a first-order lag "
+                         f"(share {lag.share:.3f}, tau {lag.tau_s * 1e9:.2f} ns, residual {lag.residual:.1%})")
+    return lag
+
+
 def measure_blocks(corner):
     bands = measure_bands(corner)
     pump = measure_pump(corner)
     clock_s, reset_s, mmd_s = measure_timing(corner)
-    return Blocks(bands, pump, clock_s, reset_s, mmd_s, measure_filter(corner))
+    lag = measure_lag(corner, bands)
+    return Blocks(bands, pump, clock_s, reset_s, mmd_s, measure_filter(corner), lag)

@@ -5,13 +5,13 @@ import sys
 
 import numpy as np
 
-from model import compare
+from model import compare, measure
 from model.blocks import pump_trim, tune
-from model.corner import MMD_RELEASE_S, PLANTED_LAG_S, PRESET_V, VCO_TARGET_HZ, BenchError, Corner, column
+from model.corner import MMD_RELEASE_S, PRESET_V, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column
 from model.transistor import SETTLE_CLOSE_S, SETTLE_STOP_S, settling_run, ten_cycles
 
 CYCLE_RUNS = ("free_run", "ten_cycles", "mash_cycles")
-MODEL_RUNS = ("model_settle_probe", "model_settle", "model_ten_cycles_probe", "model_ten_cycles")
+MODEL_RUNS = ("model_settle", "model_ten_cycles", "vco_lag")
 
 
 def children_cpu():
@@ -38,22 +38,33 @@ def model_runs(corner, tuning, settle, cycles, cpu):
 
     references = settle["references"]
     # the model's MMD restarts at the close, so its first reference edge falls after the reset's release
-    waves = deck.fixed_band_run(corner, blocks, band, trim, PRESET_V, SETTLE_CLOSE_S - 0.95e-9, PLANTED_LAG_S,
-                                SETTLE_STOP_S + 20e-9, restart_s=SETTLE_CLOSE_S, label="model_settle")
+    waves = timed(cpu, "model_settle_runs", lambda: deck.fixed_band_run(
+        corner, blocks, band, trim, PRESET_V, SETTLE_CLOSE_S - 0.95e-9, settling_lag(corner, settle),
+        SETTLE_STOP_S + 20e-9, restart_s=SETTLE_CLOSE_S, label="model_settle"))
     runs["settling"] = model_response(corner, deck, waves, "model_settle", references.size, fit_drift=False)
+    runs["model_settle_lag_s"] = waves["planted_lag_s"]
 
     references = cycles["references"]
-    waves = deck.fixed_band_run(corner, blocks, band, trim, cycles["lock_vctrl_v"], references[0] - 3e-9,
-                                PLANTED_LAG_S, references[-1] + 20e-9, restart_s=MMD_RELEASE_S,
-                                label="model_ten_cycles")
+    waves = timed(cpu, "model_ten_cycles_runs", lambda: deck.fixed_band_run(
+        corner, blocks, band, trim, cycles["lock_vctrl_v"], references[0] - 3e-9, cycles["planted_lag_s"],
+        references[-1] + 20e-9, restart_s=MMD_RELEASE_S, label="model_ten_cycles"))
     response = model_response(corner, deck, waves, "model_ten_cycles", references.size, fit_drift=True)
 
-    # The model's divided edges fall on its time steps, so its planted lag differs from the
-    # transistors' by up to a step. The loop is linear in the step, so we scale to theirs.
+    # The placed lag can still miss the transistors' by a fraction of a picosecond. The loop
+    # is linear in the step, so the rest is scaled out.
     scale = cycles["planted_lag_s"] / waves["planted_lag_s"]
     runs["ten_cycles"] = {form: values * scale for form, values in response.items()}
     runs["model_planted_lag_s"] = waves["planted_lag_s"]
+    runs["lag"] = blocks.lag
     return runs
+
+
+def settling_lag(corner, settle):
+    """The transistors' first divided edge after the close less the first reference edge."""
+    waves = settle["waves"]
+    dividers = measure.crossings(waves["time"], column(waves, "div"), corner.vdd / 2)
+    first = settle["references"][0]
+    return float(dividers[dividers > first - 0.5 / REFERENCE_HZ][0] - first)
 
 
 def model_response(corner, deck, waves, label, count, fit_drift):
@@ -100,6 +111,10 @@ def main(argv):
 
         model = model_runs(corner, tuning, settle, cycles, cpu)
         print(f"model_planted_lag_ps = {model['model_planted_lag_s'] * 1e12:.2f}")
+        print(f"model_settle_lag_ps = {model['model_settle_lag_s'] * 1e12:.2f}")
+        lag = model["lag"]
+        print(f"vco_lag_share = {lag.share:.4f}")
+        print(f"vco_lag_tau_ns = {lag.tau_s * 1e9:.2f}")
         worst = 0.0
         for run, transistors in (("ten_cycles", cycles["response"]), ("settling", settle["response"])):
             figures = compare.step_mismatch(model[run], transistors)

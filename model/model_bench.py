@@ -356,8 +356,9 @@ def main(argv):
         noise = optional("model.noise") if values is not None else None
         if noise is not None:
             began = children_cpu()
-            budget = noise.jitter_budget(corner, values, vlock, band)
+            budget = noise.jitter_budget(corner, values, vlock, band, trim=trim)
             cpu["noise budget"] = children_cpu() - began
+            noise.save_budget(budget, corner.folder / "noise_budget.npz")
             print(f"jitter_ps = {budget['jitter_ps']:.4f}")
             for name, value in budget["sources_ps"].items():
                 print(f"jitter_source_{name}_ps = {value:.4f}", file=sys.stderr)

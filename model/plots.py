@@ -105,6 +105,8 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     plot_tuning(run, out)
     plot_lock(run, out)
+    plot_phase_noise(run / "spec" / "model" / "tt" / "noise_budget.npz", out,
+                     "signoff run signoff/sscg.toml, model bench, tt, schematic")
     return 0
 
 

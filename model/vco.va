@@ -4,6 +4,9 @@
 // We keep the state bounded: x and y rotate at the offset from fcarrier with amplitude
 // control, and the output carrier is computed from the absolute time, so trap integrates
 // only the offset (at most a few hundred MHz) and adds no frequency error of its own.
+//
+// On transistors part of a vctrl step reaches the frequency only slowly, so lag_share of
+// the tuning goes through a first-order lag of lag_tau, held on the internal node slow.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -11,6 +14,7 @@
 module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, band8, band9, band10, band11, band12, band13, band14, band15, x, y, out);
   inout vctrl, band0, band1, band2, band3, band4, band5, band6, band7, band8, band9, band10, band11, band12, band13, band14, band15, x, y, out;
   electrical vctrl, band0, band1, band2, band3, band4, band5, band6, band7, band8, band9, band10, band11, band12, band13, band14, band15, x, y, out;
+  electrical slow;
 
   parameter real fcarrier = 3.2e9;
   parameter real shift = 0;
@@ -18,6 +22,8 @@ module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, 
   parameter real vlow = 0.3;
   parameter real vhigh = 1.45;
   parameter real rate = 2e8;
+  parameter real lag_share = 0 from [0:1];
+  parameter real lag_tau = 1e-9 from (0:inf);
   parameter real f055_0 = 3.2e9;
   parameter real f085_0 = 3.2e9;
   parameter real f115_0 = 3.2e9;
@@ -74,7 +80,9 @@ module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, 
   real l055, l085, l115;
 
   analog begin
-    v = min(max(V(vctrl), vlow), vhigh);
+    // lagging part of the tuning
+    I(slow) <+ 1e-3 * (lag_tau * ddt(V(slow)) + V(slow) - V(vctrl));
+    v = min(max((1 - lag_share) * V(vctrl) + lag_share * V(slow), vlow), vhigh);
     l055 = (v - 0.85) * (v - 1.15) / 0.18;
     l085 = -(v - 0.55) * (v - 1.15) / 0.09;
     l115 = (v - 0.55) * (v - 0.85) / 0.18;

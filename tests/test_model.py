@@ -185,3 +185,39 @@ def test_garbled_waveform_file_fails(tmp_path):
         deck.read_waves(Folder, "bad.txt")
     with pytest.raises(BenchError):
         deck.read_waves(Folder, "missing.txt")
+
+
+def test_filter_takes_c3_beside_the_varactors():
+    vco_cell = (".subckt vco tp tn vctrl ibias vdd vss\n"
+                "xcvctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35\n"
+                "xct tail vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+                ".ends\n")
+    found = fit.filter_elements(FILTER_CELL + vco_cell)
+    assert [line.split()[0] for role, line, _ in found if role == "c3"][-1] == "xcvctrl"
+    assert not any(line.startswith("xct ") for _, line, _ in found)
+
+
+# tuning lag
+
+def lag_response(seconds, gain, share, tau):
+    return gain * (seconds - share * tau * (1 - np.exp(-seconds / tau)))
+
+
+def test_lag_fit_recovers_a_first_order_lag():
+    seconds = np.linspace(0.3e-9, 28e-9, 90)
+    lag = fit.fit_lag(seconds, lag_response(seconds, 2.4e6, 0.3, 7e-9))
+    assert lag.share == pytest.approx(0.3, abs=0.01)
+    assert lag.tau_s == pytest.approx(7e-9, rel=0.05)
+    assert lag.residual < 1e-3
+
+
+def test_lag_fit_of_an_instant_response_reads_no_share():
+    seconds = np.linspace(0.3e-9, 28e-9, 90)
+    lag = fit.fit_lag(seconds, lag_response(seconds, 2.4e6, 0.0, 7e-9))
+    assert abs(lag.share) < 0.01
+
+
+def test_lag_fit_refuses_a_reversed_step():
+    seconds = np.linspace(0.3e-9, 28e-9, 90)
+    with pytest.raises(BenchError):
+        fit.fit_lag(seconds, -lag_response(seconds, 2.4e6, 0.3, 7e-9))
