@@ -1,5 +1,5 @@
-SSCG datasheet (first loop)
-===========================
+SSCG datasheet
+==============
 
 The SSCG locks an LC VCO at 3.2 GHz to a 100 MHz reference and gives four
 1.6 GHz phases (ck0, ck90, ck180, ck270) to a quarter-rate serializer. Spread
@@ -77,9 +77,9 @@ with ``m`` and ``mult``.
 Departures from the architecture
 --------------------------------
 
-The PFD has a reset input (``rst``). During the filter preset the sequencer will
-hold it, so both pump currents stay in the dump branch instead of fighting the
-preset buffer.
+The PFD has a reset input (``rst``). The sequencer holds it through every
+filter preset, so both pump currents stay in the dump branch instead of fighting
+the preset buffer, and releases it together with the MMD restart.
 
 The filter has a ``vdd`` port. The preset switches must pass up to 1.15 V, and an
 NMOS switch with a 1.8 V gate cannot, so they are transmission gates with their
@@ -96,12 +96,65 @@ bottom of the spread (F = 30148) for its ten transistor cycles.
 The preset taps come from a resistor ladder across vdd, so they move by ±5 %
 with the supply (0.52 to 1.21 V over the corners).
 
-Known limits of this first cut
-------------------------------
+Start-up and calibration
+------------------------
+
+After reset, with enable high, the sequencer runs from the divided clock. The
+times below are from the logic bench's behavioural loop, measured from the
+release of reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
+
+   * - state
+     - action
+     - time
+   * - start
+     - bias and VCO settle, vctrl preset to 0.85 V
+     - 1 us
+   * - band search
+     - binary search over codes 0 to 16 at 0.85 V, 128 reference cycles a
+       code, aimed at 2048 counts (2043 with spread on)
+     - 1.85 us a code, five codes at most
+   * - Kvco counts
+     - 256 reference cycles each at 0.55 and 1.15 V
+     - 3.1 us each
+   * - band check
+     - 3.184 and 3.200 GHz must lie between the two counts with two counts to
+       spare, else the band moves once and both counts are repeated
+     -
+   * - trim
+     - trim = round(15 x (K0/Kmeas - 1)), K0 = 140 MHz/V, clipped to 0 to 15. A
+       clipped trim sets the calibration failure and keeps the clipped value.
+       A count difference under 10 sets it too, with trim 15
+     -
+   * - close
+     - vctrl preset to 0.85 V, then the MMD restart and the PFD reset are
+       released on one reference edge
+     - 0.5 us
+   * - wait for lock
+     - two windows of 256 reference cycles within 4 counts
+     -
+   * - locked
+     - spread follows its register. Loss of lock starts calibration again
+     -
+
+The logic bench locks from reset in 21.2 us, and in 27.4 us when the band check
+moves the band once. The loop model gives the lock time at each corner (README).
+
+A reference-domain watchdog raises ``no_clock`` when the divided clock has not
+toggled for 32 reference cycles, forces lock low and pulses the MMD restart until
+the clock returns.
+
+Known limits
+------------
 
 The six quadrature buffers take about 10.8 mW at tt against 9.6 mW in the power
-budget, and the VCO takes about 7.4 mW against 7.2 mW. The open band switches
-and the tank see up to vdd + 0.6 V. Device stress has not been analysed.
+budget, and the VCO takes about 7.4 mW against 7.2 mW (block benches, schematic).
+The band switches' ends are biased at 0.65 and 0.05 of vdd, so that no VCO
+device sees more than the 1.95 V that the kit's documentation gives for its
+1.8 V devices.
 
 Registers
 ---------

@@ -244,6 +244,13 @@ Model's planted lag landed at 90 ps instead of 100 ps
   reference edge by the miss, and the lag lands within 0.05 ps of the
   transistors' (116.05 against 116.1 ps at tt).
 
+Model 85 to 90 % off the settling run at ss_hot and ff_cold
+  The model's identical settling run started at the nominal 0.85 V preset, but
+  the transistors' preset taps follow the supply (0.81 V at 1.71 V, 0.89 V at
+  1.89 V), so the two loops began from different frequencies and the planted
+  lag was 512 ps at ss_hot. The model now starts from vctrl as the transistors
+  hold it before the close, which brings the settling run to 9.6 and 19.6 %.
+
 Loop model
 ----------
 

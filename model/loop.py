@@ -7,7 +7,7 @@ import numpy as np
 
 from model import compare, measure
 from model.blocks import pump_trim, tune
-from model.corner import MMD_RELEASE_S, PRESET_V, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column
+from model.corner import MMD_RELEASE_S, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column
 from model.transistor import SETTLE_CLOSE_S, SETTLE_STOP_S, settling_run, ten_cycles
 
 CYCLE_RUNS = ("free_run", "ten_cycles", "mash_cycles")
@@ -39,7 +39,7 @@ def model_runs(corner, tuning, settle, cycles, cpu):
     references = settle["references"]
     # the model's MMD restarts at the close, so its first reference edge falls after the reset's release
     waves = timed(cpu, "model_settle_runs", lambda: deck.fixed_band_run(
-        corner, blocks, band, trim, PRESET_V, SETTLE_CLOSE_S - 0.95e-9, settling_lag(corner, settle),
+        corner, blocks, band, trim, settling_preset(settle), SETTLE_CLOSE_S - 0.95e-9, settling_lag(corner, settle),
         SETTLE_STOP_S + 20e-9, restart_s=SETTLE_CLOSE_S, label="model_settle"))
     runs["settling"] = model_response(corner, deck, waves, "model_settle", references.size, fit_drift=False)
     runs["model_settle_lag_s"] = waves["planted_lag_s"]
@@ -57,6 +57,20 @@ def model_runs(corner, tuning, settle, cycles, cpu):
     runs["model_planted_lag_s"] = waves["planted_lag_s"]
     runs["lag"] = blocks.lag
     return runs
+
+
+def settling_preset(settle):
+    """vctrl held by the transistors' preset before the close.
+
+    The preset taps follow the supply, so away from 1.8 V the filter does not start at
+    the nominal 0.85 V, and the model must start where the transistors do.
+    """
+    waves = settle["waves"]
+    t = waves["time"]
+    held = (t > SETTLE_CLOSE_S - 50e-9) & (t < SETTLE_CLOSE_S - 2e-9)
+    if not np.any(held):
+        raise BenchError("the settling run holds no samples before its close")
+    return float(np.mean(column(waves, "vctrl")[held]))
 
 
 def settling_lag(corner, settle):
