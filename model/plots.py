@@ -106,7 +106,7 @@ def main(argv):
     plot_tuning(run, out)
     plot_lock(run, out)
     plot_phase_noise(run / "spec" / "model" / "tt" / "noise_budget.npz", out,
-                     "signoff run signoff/sscg.toml, model bench, tt, schematic")
+                     "signoff run signoff/sscg.toml, model bench, tt")
     return 0
 
 
