@@ -31,7 +31,8 @@ Findings on the plan
        The ``logic`` bench's ``half_step`` case offsets the band grid by half a
        step, and the band check moves from band 8 to 9 before lock. The
        ``model`` bench runs the spread with the band forced to the worst
-       permitted alignment on each side (MODEL_ALIGN).
+       permitted alignment on each side: 11.69 to 11.70 dB at the three
+       corners (schematic blocks).
    * - 2
      - With bypass toggling, the fourth 2/3 cell keeps running while bypassed
        and rejoins half a cycle off, so 16, 15, 17 comes out 8 short.
@@ -96,7 +97,10 @@ Findings on the plan
      - The settling run of the ``loop`` bench closes from preset with a 100 ps
        phase error. The ``model`` bench runs lock from reset through the
        control logic with the band table shifted to put the target 0.6 of a
-       band step above and below the preset frequency (MODEL8).
+       band step above and below the preset frequency: 24.2, 19.4 and
+       23.4 us at tt, ss_hot and ff_cold. The search then picks the nearest
+       band, so the offsets simulated are 0.04 to 0.60 of a step, noted in
+       ``signoff/pending``.
    * - 9
      - The CI critical path was about an hour, not 30 minutes.
      - medium
@@ -116,7 +120,7 @@ Findings on the plan
      - note
      - The reduction is judged at 3.2 GHz and reported at the phases.
      - ``model`` bench: ``spread_reduction_db`` at 3.2 GHz and the phases'
-       figure beside it (MODEL11).
+       figure beside it (8.74 to 8.75 dB).
 
 Second reading of the plan
 --------------------------
@@ -187,7 +191,8 @@ Review of the first loop
      - ``make`` ended in Error 1 because two loop rows printed nothing.
      - The ``loop`` bench prints every row it owns, and the main job ends 0
        when every row has a figure, met or missed.
-     - ``make`` on a fresh clone (LOOP_RUN).
+     - ``make`` on a fresh clone: the table prints, and the main job fails only
+       when a row has no figure.
    * - B
      - 18.8 mV of 6.4 GHz ripple on vctrl.
      - 1.2 pF of C3 moved into the VCO beside the varactors, R3 and C2
