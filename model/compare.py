@@ -2,28 +2,11 @@
 
 import numpy as np
 
+from model.measure import _increasing, _vector
+
 
 def _series(values, name, minimum=2):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < minimum:
-        raise ValueError(f"{name} has {array.size} points, needs at least {minimum}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains NaN or infinity")
-    return array
-
-
-def _increasing(values, name, minimum=2):
-    array = _series(values, name, minimum)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} is not strictly increasing")
-    return array
+    return _vector(values, name, minimum)
 
 
 def period_means(t, v, edges):
