@@ -1,5 +1,7 @@
 # SSCG build and checks
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
@@ -8,7 +10,7 @@ COSIM := build/cosim/spread_cosim.vvp
 APT_PACKAGES := rsync
 SETUP := build/.setup
 
-.PHONY: all setup cosim loop test pytest logic signoff plots lock clean
+.PHONY: all setup cosim layout loop test pytest logic signoff plots lock clean
 
 all: loop
 
@@ -24,7 +26,7 @@ $(SETUP): requirements.txt
 	  apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; \
 	fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog vvp verilator openvaf yosys $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp verilator openvaf yosys magic $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@mkdir -p $(dir $@) && touch $@
@@ -34,12 +36,27 @@ cosim: $(COSIM)
 $(COSIM): $(SETUP) model/cosim/spread_cosim.sv model/cosim/build.sh rtl/spread.sv rtl/triangle.sv rtl/mash111.sv
 	bash model/cosim/build.sh build/cosim
 
+# drawn blocks: each script writes its GDS and LEF into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := div2 qbuf
+
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl $(SETUP)
+	@mkdir -p build/layout && rm -f $@ build/layout/$*.lef
+	timeout 900 $(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@test -s $@ && test -s build/layout/$*.lef || { echo "layout: $< wrote no GDS or LEF" >&2; exit 1; }
+	@# the kit's via procedures only print when a box is too small, and Magic goes on after a Tcl error
+	@if grep -E "must be at least|invalid command name|can't read|no such variable|^Error" build/layout/$*.log >&2; then \
+	  rm -f $@; echo "layout: $< met an error (build/layout/$*.log)" >&2; exit 1; \
+	fi
+
 # main job: the loop at the typical corner and its table
 # signoff sim also exits 1 for a row that is printed and missed, so we end 0 when every
 # row has a figure (met or missed) and fail only when a run gave none.
 LOOP_TABLE := build/signoff/sscg.sim.loop/spec/table.md
 
-loop: cosim
+loop: cosim layout
 	@rm -f $(LOOP_TABLE); $(SIGNOFF) sim signoff/sscg.toml loop --corner tt || true
 	@test -s $(LOOP_TABLE) || { echo "loop: no results table" >&2; exit 1; }
 	@cat $(LOOP_TABLE)
@@ -56,15 +73,16 @@ logic: $(SETUP)
 	bash tb/run_logic.sh build/logic
 
 # every configuration, whole
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
 
-# document plots from the last whole run
-plots:
+# document plots from the last whole run, and the drawn blocks
+plots: layout
 	$(PYTHON) -m model.plots build/signoff/sscg doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout doc/plots $(LAYOUTS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

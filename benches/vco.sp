@@ -11,9 +11,14 @@ xcoil tp tn vdd coil
 xvco tp tn vctrl band15 band14 band13 band12 band11 band10 band9 band8 band7 band6 band5 band4
 + band3 band2 band1 band0 ibias vdd 0 vco
 
-* divide-by-2 clock input, estimated until that block is drawn
-cload_div2_p tp 0 30f
-cload_div2_n tn 0 30f
+* divide-by-2 on the tank, with its CML line from the 50 uA unit diode
+* Its outputs carry only their own wiring, because the buffers load ip and in, not the tank.
+* It has its own supply, so idd_ma stays the VCO's.
+vdiv vdd_div 0 {vdd}
+iref_cml vdd_div ibias_cml 50u
+xdcml ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xccml ibias_cml 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xdiv tp tn ip in qp qn ibias_cml vdd_div 0 div2
 
 * start-up kick, 0.2 pC into one side
 ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)

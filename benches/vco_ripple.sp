@@ -16,9 +16,9 @@ xfilter vcp vzero vctrl vpre pre_en vdd 0 lf
 xcoil tp tn vdd coil
 xvco tp tn vctrl 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd ibias_vco vdd 0 vco
 
-* divide-by-2 clock input, estimated as in the vco bench
-cload_div2_p tp 0 30f
-cload_div2_n tn 0 30f
+* divide-by-2 on the tank, on the bias block's CML line
+vdiv vdd_div 0 {vdd}
+xdiv tp tn ip in qp qn ibias_cml vdd_div 0 div2
 
 * start-up kick, 0.2 pC into one side
 ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)

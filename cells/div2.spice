@@ -24,13 +24,6 @@ xm6 hold ckn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58
 * tail, 24 ibias_cml units
 * mult matches m so that the kit scales the mismatch of the 24 units
 xm7 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wiring
-cw_q q vss 4f
-cw_qn qn vss 4f
-cw_track track vss 2f
-cw_hold hold vss 2f
-cw_tail tail vss 3f
 .ends div2_latch
 
 .subckt div2 tp tn ip in qp qn ibias vdd vss
@@ -51,12 +44,4 @@ xrckn cmid ckn vss sky130_fd_pr__res_high_po_0p35 l=14
 * master on ck gives I, slave on ckn gives Q a quarter period later
 xmaster qn qp ck ckn ip in ibias vdd vss div2_latch
 xslave ip in ckn ck qp qn ibias vdd vss div2_latch
-
-* wiring
-cw_ck ck vss 3f
-cw_ckn ckn vss 3f
-cw_ip ip vss 6f
-cw_in in vss 6f
-cw_qp qp vss 6f
-cw_qn qn vss 6f
 .ends div2

@@ -37,48 +37,37 @@ xrfb stage1_b gate_b vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * chain a
 * nfets no narrower than 2.5 um, below that their threshold mismatch dominates
-xm13 stage1_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm14 stage1_a gate_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xm15 stage2_a stage1_a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xm16 stage2_a stage1_a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm17 stage3_a stage2_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm18 stage3_a stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-* output: fan-out of about 1.5 into 50 fF
-xm25 out stage3_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm26 out stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* The chain is sized for speed, as its drawn wiring adds 5 to 12 fF on every
+* node and the slower edges spread the phases. Stage 1 is doubled because it
+* also drives the feedback resistor and the long track back to it.
+xm13 stage1_a gate_a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm14 stage1_a gate_a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm15 stage2_a stage1_a vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xm16 stage2_a stage1_a vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm17 stage3_a stage2_a vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm18 stage3_a stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.26 as=3.26 pd=23.08 ps=23.08
+* output: fan-out of about one into 50 fF
+xm25 out stage3_a vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm26 out stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 ad=6.53 as=6.53 pd=45.58 ps=45.58
 
 * chain b
 * It stops at stage3_b, as a lighter end lets the keepers pull chain a harder.
-xm19 stage1_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm20 stage1_b gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xm21 stage2_b stage1_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xm22 stage2_b stage1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm23 stage3_b stage2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm24 stage3_b stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xm19 stage1_b gate_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm20 stage1_b gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm21 stage2_b stage1_b vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xm22 stage2_b stage1_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm23 stage3_b stage2_b vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm24 stage3_b stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.26 as=3.26 pd=23.08 ps=23.08
 
 * keepers
 * a quarter of the driver, enough to align the a and b edges without a stall
-xm27 stage2_b stage2_a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xm28 stage2_b stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xm29 stage2_a stage2_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xm30 stage2_a stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xm31 stage3_b stage3_a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xm32 stage3_b stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm33 stage3_a stage3_b vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
-xm34 stage3_a stage3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm27 stage2_b stage2_a vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xm28 stage2_b stage2_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xm29 stage2_a stage2_b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xm30 stage2_a stage2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xm31 stage3_b stage3_a vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xm32 stage3_b stage3_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm33 stage3_a stage3_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xm34 stage3_a stage3_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wiring
-cw_amp_a amp_a vss 2f
-cw_mirror_a mirror_a vss 1f
-cw_gate_a gate_a vss 1f
-cw_stage1_a stage1_a vss 1f
-cw_stage2_a stage2_a vss 1f
-cw_stage3_a stage3_a vss 2f
-cw_amp_b amp_b vss 2f
-cw_mirror_b mirror_b vss 1f
-cw_gate_b gate_b vss 1f
-cw_stage1_b stage1_b vss 1f
-cw_stage2_b stage2_b vss 1f
-cw_stage3_b stage3_b vss 2f
-cw_out out vss 3f
 .ends qbuf

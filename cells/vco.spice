@@ -81,7 +81,7 @@ xvarnl vctrl gnl vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=
 xcvctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
 * fixed tank capacitance, puts code 8 on 3.2 GHz at 0.85 V at tt
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 
 * band bank, band0 is filled first
 * The frequency step of an element grows with the cube of frequency. The first eight elements

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first loop was built: what was seen, why,
+Each entry is a failure met while the blocks were built and drawn: what was seen, why,
 and what was changed.
 
 Bias
@@ -117,6 +117,72 @@ Phases took 15 ns to settle
   An .ic on ip and in charged the buffers' coupling capacitors away from their
   mean. The bench starts from the balanced operating point and picks the
   divider's state with a 100 ps, 200 uA pull on ip.
+
+Drawn divide-by-2 and buffers
+-----------------------------
+
+LVS refused the first drawn cells
+  The schematics still held their estimated wire capacitors, which LVS counts
+  as ideal elements. A drawn block's ``cw_`` lines are deleted, since extraction
+  now gives those loads.
+
+Stale GDS judged as new
+  Magic ends with status 0 after a Tcl error when its input is /dev/null, and
+  the old GDS stayed in build/layout. The Makefile now deletes a block's GDS
+  and LEF before Magic runs and fails when either is missing afterwards.
+
+Metal1 minimum area on the gate contacts of l=0.15 pairs
+  The kit's generator puts gate contacts alternately at the top and bottom of
+  close fingers. Strapping the pairs on top left 0.067 um2 pads at the bottom,
+  so each gets a 0.36 by 0.33 um patch of metal1. The buffer uses one-finger
+  devices instead, which LVS merges.
+
+Latch-up distance across the divide-by-2
+  A guard ring alone left N diffusion more than 15 um from a substrate tap in
+  the 49 um wide cell (LU.2). A tap strip runs up the centre.
+
+Kit via procedures drew nothing on a small box
+  The via procedures print an error and return when the box is under the cut
+  size (0.36 um for via3), leaving a shield floating with no failure. The
+  scripts size every via box above the minimum and the build log is checked
+  for "must be at least".
+
+LEF twice the cell's size
+  FIXED_BBOX was given in internal units, which Magic reads at half the scale.
+  It is now given in lambda.
+
+ck carries 13.7 fF more than the capacitor
+  The kit's MIM extraction adds a 13.4 fF plate-to-plate capacitor beside the
+  12 by 12 um device. It is left in, because it only raises the clock coupling
+  by 5 %.
+
+The drawn divide-by-2 took 39 MHz of fmax at ss_hot
+  In place of the 30 fF estimate, the divider itself (schematic) put fmax at
+  3.283 GHz and the extracted divider at 3.270 GHz, under the 3.28 GHz row.
+  The VCO's fixed tank capacitor went from 19.8 to 19.5 um a side, which moves
+  every band up by about 1.2 %: fmax 3.308 GHz at ss_hot and fmin 3.092 GHz at
+  ff_cold, 28 MHz inside each row (``vco`` bench, extracted divider).
+
+4.0 to 4.7 degrees of phase error on the first drawn buffers
+  The buffer's own wiring put 5 to 12 fF on every inner node against 1 to 3 fF
+  estimated. Removing the extracted capacitors of one group of nodes at a time
+  (front end, first inverters, later stages) took 4.00 degrees at tt to 3.63,
+  3.37 and 3.58, so no single node was to blame. Doubling the input pairs or
+  the coupling capacitors did not help. The chain was made faster instead: the
+  first inverters doubled and the later stages and keepers 1.5 times wider.
+  The drawn buffers now read 2.46, 2.31 and 2.43 degrees (``quad`` bench), and
+  the six buffers draw 16.3 mW at tt against 12.3 mW before.
+
+A tidier buffer layout read worse
+  A version with less capacitance on every chain node read 3.03 degrees at tt
+  against 2.46. The mismatch of a sample is drawn device by device in netlist
+  order, and moving devices reorders Magic's extracted netlist, so the 20
+  samples were different draws. Drawings are compared only while the
+  extracted device order is unchanged.
+
+Latch-up rule after the buffer grew
+  At 27 um high the top n-tap row ended 15.08 um from the amplifier's load
+  pfets (LU.3). A second tap row sits over the amplifier.
 
 Frequency counter
 -----------------

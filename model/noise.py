@@ -42,7 +42,6 @@ FROZEN_POINTS = 24
 NOISE_SWEEP = "dec 10 1k 10g"
 WHITE_HZ = 1e9
 PUMP_WHITE_HZ = 30e6
-DIVIDER_LOAD_F = 30e-15
 # The divider rings back to its clock over about eight edges, and a 10 fC kick already moves an
 # edge by 4 ps out of proportion, so its kicks are smaller and further apart.
 DIVIDER_KICKS = 8
@@ -169,14 +168,20 @@ def on_offsets(frequencies, spectrum):
 
 # decks
 
+# CML gate line as in the bias cell
+_CML_LINE = (f"icml vdd ibias_cml {CML_UNIT_A}\n"
+             "xcmldiode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58\n"
+             "xcmldecoupling ibias_cml 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40\n")
+
 def _vco_deck(corner, title, vctrl, band, kicks=""):
     vdd = corner.vdd
     return (corner.preamble(title)
-            + "* bias and divider load as in the vco bench\n"
+            + "* bias and divider as in the vco bench\n"
             f"iref vdd ibias {VCO_BIAS_A}\n"
             "xcoil tp tn vdd coil\n"
             f"xvco tp tn vctrl {band_ports()} ibias vdd 0 vco\n"
-            f"cdividerp tp 0 {DIVIDER_LOAD_F}\ncdividern tn 0 {DIVIDER_LOAD_F}\n"
+            + _CML_LINE
+            + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + band_sources(band, vdd)
             + f"vcontrol vctrl 0 {vctrl:.4f}\n"
             "istart tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
@@ -333,11 +338,8 @@ def divider_deck(corner, title, drive, kicks=""):
             + "* The tank swing comes from an ideal source, so only the divider's own noise is seen.\n"
             f"vtp tp 0 sin({middle:.4f} {amplitude:.4f} {frequency:.6e} 0 0 0)\n"
             f"vtn tn 0 sin({middle:.4f} {amplitude:.4f} {frequency:.6e} 0 0 180)\n"
-            "* CML gate line as in the bias cell\n"
-            f"icml vdd ibias_cml {CML_UNIT_A}\n"
-            "xcmldiode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58\n"
-            "xcmldecoupling ibias_cml 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40\n"
-            "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
+            + _CML_LINE
+            + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + "".join(f"x{name} {positive} {negative} {name} ibias_cml vdd 0 qbuf\nc{name} {name} 0 {load}\n"
                       for name, positive, negative, load in PHASE_BUFFERS)
             + "istart ip 0 pulse(0 200u 0 20p 20p 100p 1)\n"
