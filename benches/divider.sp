@@ -25,6 +25,10 @@ ikick_tank tp 0 pulse(0 2m 10p 10p 10p 100p 1)
 ikick_divider ip 0 pulse(0 200u 0 20p 20p 100p 1)
 
 xdiv tp tn ip in qp qn ibias_cml vdd_div 0 div2
+* route from the tank to the divider's pins, between the cells and so in no extraction:
+* about 25 um of 1 um metal4 a side
+croutep tp 0 3f
+crouten tn 0 3f
 
 * phase buffers into the serializer
 xck0 ip in ck0 ibias_cml vdd_buf 0 qbuf

@@ -19,6 +19,10 @@ iref_cml vdd_div ibias_cml 50u
 xdcml ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xccml ibias_cml 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xdiv tp tn ip in qp qn ibias_cml vdd_div 0 div2
+* route from the tank to the divider's pins, between the cells and so in no extraction:
+* about 25 um of 1 um metal4 a side
+croutep tp 0 3f
+crouten tn 0 3f
 
 * start-up kick, 0.2 pC into one side
 ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)

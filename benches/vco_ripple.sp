@@ -19,6 +19,10 @@ xvco tp tn vctrl 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd ibias_vco vdd 0
 * divide-by-2 on the tank, on the bias block's CML line
 vdiv vdd_div 0 {vdd}
 xdiv tp tn ip in qp qn ibias_cml vdd_div 0 div2
+* route from the tank to the divider's pins, between the cells and so in no extraction:
+* about 25 um of 1 um metal4 a side
+croutep tp 0 3f
+crouten tn 0 3f
 
 * start-up kick, 0.2 pC into one side
 ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)

@@ -6,7 +6,7 @@ import numpy as np
 
 from model import measure
 from model.corner import (BAND_BITS, PRESET_V, TRIM_REFERENCE_HZ_PER_V, VCTRL_FIT_POINTS, BenchError,
-                          band_ports, band_sources, column)
+                          band_ports, band_sources, column, tank_route)
 
 
 # VCO at the corner
@@ -23,6 +23,7 @@ def vco_deck(corner, code, voltages):
             "xcoil tp tn vdd coil\n"
             f"xvco tp tn vctrl {band_ports()} ibias_vco vdd 0 vco\n"
             "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
+            + tank_route()
             + band_sources(code, vdd)
             + "vcontrol vctrl 0 0.85\n"
             "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"

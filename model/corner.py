@@ -104,6 +104,16 @@ def band_sources(code, vdd):
     return "".join(f"vband{bit} band{bit} 0 {vdd if bit < code else 0}\n" for bit in range(BAND_BITS))
 
 
+# The route from the VCO's tank to the divide-by-2's pins lies between two cells, so no
+# extraction holds it: about 25 um of 1 um metal4 a side, 0.12 fF/um.
+TANK_ROUTE_F = 3e-15
+
+
+def tank_route(suffix=""):
+    return (f"croutep{suffix} tp{suffix} 0 {TANK_ROUTE_F}\n"
+            f"crouten{suffix} tn{suffix} 0 {TANK_ROUTE_F}\n")
+
+
 def band_ports():
     return " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
 

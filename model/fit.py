@@ -9,7 +9,7 @@ import numpy as np
 from model import measure
 from model.blocks import vco_deck
 from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_TARGET_HZ, BenchError, band_ports, band_sources,
-                          column, trim_sources)
+                          column, tank_route, trim_sources)
 
 BAND_VOLTAGES = (0.55, 0.85, 1.15)
 PUMP_VOLTAGES = (0.55, 0.85, 1.15)
@@ -364,7 +364,8 @@ def lag_deck(corner, code, vctrl_v):
                       f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} vdd 0 vco\n"
                       f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
                       "vdd 0 div2\n"
-                      f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {LAG_STEP_AT_S:.6e} {vctrl_v:.6f} "
+                      + tank_route(f"_{name}")
+                      + f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {LAG_STEP_AT_S:.6e} {vctrl_v:.6f} "
                       f"{LAG_STEP_AT_S + 20e-12:.6e} {vctrl_v + step:.6f})\n"
                       f"ikick_{name} tp_{name} 0 pulse(0 2m 10p 10p 10p 100p 1)\n")
     return (corner.preamble(f"VCO frequency after a {LAG_STEP_V * 1e3:.0f} mV vctrl step at band {code}")

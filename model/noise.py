@@ -8,7 +8,7 @@ import numpy as np
 
 from model import measure, transfer
 from model.blocks import pump_trim, tune
-from model.corner import VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column
+from model.corner import VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column, tank_route
 
 BAND_HZ = (10e3, 50e6)
 PHASE_HZ = VCO_TARGET_HZ / 2
@@ -182,6 +182,7 @@ def _vco_deck(corner, title, vctrl, band, kicks=""):
             f"xvco tp tn vctrl {band_ports()} ibias vdd 0 vco\n"
             + _CML_LINE
             + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
+            + tank_route()
             + band_sources(band, vdd)
             + f"vcontrol vctrl 0 {vctrl:.4f}\n"
             "istart tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"

@@ -12,7 +12,7 @@ from model import compare, measure
 from model.blocks import pump_trim
 from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLANTED_LAG_S, PRESET_V,
                           REFERENCE_HZ, SPREAD_BOTTOM_FRACTION, VCO_INPUT_F, VCO_TARGET_HZ, BenchError,
-                          band_ports, band_sources, column, trim_sources)
+                          band_ports, band_sources, column, tank_route, trim_sources)
 
 
 # settling run: behavioural VCO and dividers, transistor PFD, pump, filter, bias
@@ -126,7 +126,8 @@ def transistor_deck(corner, tuning, vlock, trim, timing, label, mash=False):
             f"xvco tp tn vctrl {band_ports()} ibias_vco vdd 0 vco\n"
             + band_sources(tuning.code, vdd)
             + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
-            "xphase0 ip in ck0 ibias_cml vdd 0 qbuf\n"
+            + tank_route()
+            + "xphase0 ip in ck0 ibias_cml vdd 0 qbuf\n"
             "xphase90 qp qn ck90 ibias_cml vdd 0 qbuf\n"
             "xphase180 in ip ck180 ibias_cml vdd 0 qbuf\n"
             "xphase270 qn qp ck270 ibias_cml vdd 0 qbuf\n"
