@@ -8,9 +8,10 @@ triangle of 3200 reference cycles drives a 15-bit MASH 1-1-1, which moves the
 MMD ratio between 12 and 19 around a mean that falls from 16 to 15.92, so the
 output is spread down by 4997 ppm.
 
-Every figure here is from the schematic (hand-written netlists with junction
-areas and estimated wire loads). The README gives each figure with its corner
-and run.
+The divide-by-2 and the quadrature buffers are drawn, and every bench that
+holds them simulates their extracted netlists. The other blocks are still
+hand-written netlists with junction areas and estimated wire loads. The README
+gives each figure with its corner and run.
 
 Blocks and ports
 ----------------
@@ -32,11 +33,13 @@ Blocks and ports
      - pi model, 2 x 1 nH, Q 10 at 3.2 GHz, 30 fF a side, ct to vdd
    * - div2
      - tp tn ip in qp qn ibias vdd vss
-     - two CML latches, 1.2 mA each, clock AC-coupled from the tank
+     - two CML latches, 1.2 mA each, clock AC-coupled from the tank; drawn,
+       49 x 95 um, with the I and Q lines to three buffers on each side
    * - qbuf
      - inp inn out ibias vdd vss
      - CML to CMOS, six placed: four phases (50 fF each), the feedback buffer
-       on I and a dummy on Q
+       on I and a dummy on Q; drawn, 45.6 x 27 um, placed against the
+       divide-by-2's sides
    * - mmd
      - ck p3 p2 p1 p0 bypass restart div vdd vss
      - four TSPC 2/3 cells, ratio 16 + P (bypass low) or 8 + P[2:0] (bypass
@@ -150,8 +153,10 @@ the clock returns.
 Known limits
 ------------
 
-The six quadrature buffers take about 10.8 mW at tt against 9.6 mW in the power
-budget, and the VCO takes about 7.4 mW against 7.2 mW (block benches, schematic).
+The six quadrature buffers take 16.3 mW at tt against 9.6 mW in the power
+budget (``quad`` bench, extracted), because their inverter chains were widened
+to hold the phase error on the drawn layout. The VCO takes about 7.6 mW against
+7.2 mW (``vco`` bench).
 The band switches' ends are biased at 0.65 and 0.05 of vdd, so that no VCO
 device sees more than the 1.95 V that the kit's documentation gives for its
 1.8 V devices.

@@ -212,13 +212,17 @@ Review of the first loop
      - ``loop`` bench, ``static_phase_error_ps`` (stretch).
    * - E
      - fmax at ss_hot has 23 MHz of margin before the divide-by-2 is drawn.
-     - The band-switch bias of C took 10 MHz more. The drawn divide-by-2
-       must hold the rest.
-     - ``vco`` bench at ss_hot. The layout waits, noted in its pending row.
+     - The extracted divider took 39 MHz of fmax at ss_hot. The VCO's fixed
+       tank capacitor went from 19.8 to 19.5 um a side, which leaves about
+       28 MHz at both ends of the range.
+     - ``vco`` bench with the extracted divide-by-2 and the tank route
+       estimate, every corner and crossing.
    * - F
      - Quadrature phase error 2.48 to 2.50 degrees on the schematic.
-     - None yet.
-     - ``divider`` bench, 20 samples. The layout waits.
+     - The first drawn buffers read 4.0 to 4.7 degrees. Their inverter chains
+       were widened (first stage twice, the rest 1.5 times).
+     - ``quad`` bench of ``signoff/quadrature.toml`` and ``divider`` bench,
+       20 samples, extracted.
    * - G
      - The loop bench ran 17 minutes under a 60-minute time-out.
      - Each bench's time-out is at least twice its wall time in a whole run.
@@ -253,4 +257,6 @@ Review of the work after the first loop
      - Waits for those benches.
    * - 5
      - The routes from the divide-by-2 to the six buffers are drawn nowhere.
-     - Waits for the drawn blocks.
+     - The divide-by-2's cell carries the I and Q lines to the buffers' pins,
+       so their capacitance is in its extraction. The route from the tank to
+       the divider's pins lies between cells and is 3 fF a side in the decks.

@@ -251,8 +251,24 @@ def frozen_points(waves):
     return phases, nodes
 
 
+def _subcircuit_source(netlist, subcircuit):
+    """The corner's netlist, or for a cell drawn and extracted flat, the schematic that holds the subcircuit.
+
+    An extracted cell keeps its devices' models and sizes but loses the schematic's inner subcircuits,
+    and a device's own noise depends on nothing else.
+    """
+    heads = (f".subckt {subcircuit} ",)
+    if any(line.lower().startswith(heads) for line in Path(netlist).read_text().splitlines()):
+        return netlist
+    for schematic in sorted(Path("cells").glob("*.spice")):
+        if any(line.lower().startswith(heads) for line in schematic.read_text().splitlines()):
+            return schematic
+    raise BenchError(f"no subcircuit {subcircuit} in {netlist} or in cells/")
+
+
 def device_line(netlist, subcircuit, instance):
     """Model and size of one device of a subcircuit in the corner's netlist."""
+    netlist = _subcircuit_source(netlist, subcircuit)
     inside = False
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
@@ -363,6 +379,18 @@ def edge_sensitivity(reference, kicked, kicks, charge, following):
     return np.array(rows)
 
 
+def latch_nodes(netlist):
+    """Probe names of the latches' track and hold nodes, keyed latch.node.
+
+    The schematic reaches them as xdiv.xmaster.track; the extracted divider is flat, with the
+    inner names joined by an underscore (xdiv.xmaster_track).
+    """
+    text = Path(netlist).read_text()
+    flat = "xmaster_track" in text
+    return {f"{latch}.{node}": f"xdiv.{latch}{'_' if flat else '.'}{node}"
+            for latch in ("xmaster", "xslave") for node in ("track", "hold")}
+
+
 def divider_jitter_s(corner, drive):
     """rms jitter of the divider's rising I edges from its own device noise.
 
@@ -376,8 +404,8 @@ def divider_jitter_s(corner, drive):
     stop = second[-1] + DIVIDER_SPACING_S + 0.2e-9
     kicks = (f"ikickip 0 ip pwl({_pulses(first, DIVIDER_KICK_C)})\n"
              f"ikickqp 0 qp pwl({_pulses(second, DIVIDER_KICK_C)})\n")
-    probes = ("v(ck0) v(ip) v(in) v(qp) v(qn) v(xdiv.xmaster.track) v(xdiv.xmaster.hold)"
-              " v(xdiv.xslave.track) v(xdiv.xslave.hold)")
+    inner = latch_nodes(corner.netlist)
+    probes = "v(ck0) v(ip) v(in) v(qp) v(qn) " + " ".join(f"v({node})" for node in inner.values())
     for name, extra in (("noise_divider_reference", ""), ("noise_divider_kicked", kicks)):
         corner.run(name, divider_deck(corner, "divider " + name.split("_")[-1], drive, extra)
                    + f".control\ntran {STEP_S} {stop:.4e} 0 {STEP_S}\nwrdata {name}.txt {probes}\n.endc\n.end\n")
@@ -397,15 +425,16 @@ def divider_jitter_s(corner, drive):
     # devices on each kicked node, held at the kick's instant
     t = reference["time"]
     at = {name: np.interp(np.concatenate([first, second]), t, column(reference, name))
-          for name in ("ip", "in", "qp", "qn", "xdiv.xmaster.track", "xdiv.xmaster.hold", "xdiv.xslave.track",
-                       "xdiv.xslave.hold")}
+          for name in ("ip", "in", "qp", "qn")}
+    at.update({name: np.interp(np.concatenate([first, second]), t, column(reference, node))
+               for name, node in inner.items()})
     vdd = corner.vdd
     devices, owners = [], []
     for index in range(2 * DIVIDER_KICKS):
         if index < DIVIDER_KICKS:
-            node, gate, partner, latch = "ip", "qp", "in", "xdiv.xmaster"
+            node, gate, partner, latch = "ip", "qp", "in", "xmaster"
         else:
-            node, gate, partner, latch = "qp", "in", "qn", "xdiv.xslave"
+            node, gate, partner, latch = "qp", "in", "qn", "xslave"
         devices += [("div2_latch", "xrp", (vdd, at[node][index])),
                     ("div2_latch", "xm2", (at[node][index], at[gate][index], at[f"{latch}.track"][index])),
                     ("div2_latch", "xm4", (at[node][index], at[partner][index], at[f"{latch}.hold"][index]))]
