@@ -22,80 +22,113 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet). Unless a row
-says otherwise they come from one whole `signoff run signoff/sscg.toml` on a clean
-clone of commit 4b181cd (spec phase 39 minutes on 8 cores). Mismatch rows are the
-worst of 20 fixed-seed samples at each corner. Figures marked model come from the
-`model` bench: block figures measured on transistors at the corner, a Verilog-A
+Unless a row says otherwise, the figures come from whole `signoff run`s of both
+configurations on a clean clone of commit 3501a71 (the sscg spec phase took 59 minutes
+on 8 cores, the quadrature configuration 3 minutes). Rows
+marked extracted are simulated with the drawn divide-by-2 and quadrature
+buffers extracted (capacitance only) and every other block as its schematic;
+rows marked schematic hold no drawn block. Mismatch rows are the worst of 20
+fixed-seed samples at each corner. Figures marked model come from the `model`
+bench: block figures measured on transistors at the corner, a Verilog-A
 oscillator, XSPICE logic and the control RTL itself through d_cosim.
 
 | figure | limit | tt | ss_hot | ff_cold | bench, run |
 |---|---|---|---|---|---|
-| lowest VCO frequency, band 16 at 0.45 V (GHz) | at most 3.12 | 2.901 | 2.745 | 3.081 | `vco` |
-| highest VCO frequency, band 0 at 1.25 V (GHz) | at least 3.28 | 3.469 | 3.293 | 3.667 | `vco` |
-| least band overlap (% of a step) | at least 30 | 117 | 104 | 136 | `vco` |
-| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 30.5 | 25.8 | 35.2 | `vco` |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| of a VCO or band-switch device (V) | at most 1.95 | 1.81, 1.81, 1.42 | 1.72, 1.72, 1.43 | 1.90, 1.90, 1.44 | `vco` |
-| vctrl ripple at 6.4 GHz (mV) | reported | 10.1 | 8.0 | 9.3 | `vco_ripple`, VCO with the filter |
-| quadrature phase error (deg) | at most 3.0 | 2.28 | 2.43 | 2.02 | `divider`, 20 samples |
-| duty-cycle error (%) | at most 2.0 | 0.59 | 0.62 | 0.80 | `divider`, 20 samples |
-| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.2 | 19.4 | 23.4 | `model`, the longer of two targets placed either side of the preset frequency |
-| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.70 | 11.69 | 11.69 | `model`, two triangle periods, worse of the two worst band alignments |
+| lowest VCO frequency, band 16 at 0.45 V (GHz) | at most 3.12 | 2.909 | 2.751 | 3.090 | `vco`, extracted |
+| highest VCO frequency, band 0 at 1.25 V (GHz) | at least 3.28 | 3.483 | 3.306 | 3.681 | `vco`, extracted |
+| least band overlap (% of a step) | at least 30 | 112 | 99 | 136 | `vco`, extracted |
+| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 29.3 | 24.6 | 34.8 | `vco`, extracted |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of a VCO or band-switch device (V) | at most 1.95 | 1.81, 1.81, 1.41 | 1.71, 1.71, 1.41 | 1.90, 1.90, 1.44 | `vco`, extracted |
+| vctrl ripple at 6.4 GHz (mV) | reported | 9.2 | 7.4 | 8.4 | `vco_ripple`, VCO with the filter, extracted |
+| quadrature phase error (deg) | at most 3.0 | 2.44 | 2.68 | 2.13 | `divider`, VCO-driven, 20 samples, extracted |
+| the same from an ideal tank drive (deg) | at most 3.0 | 2.46 | 2.31 | 2.43 | `quad` (quadrature configuration), 20 samples, extracted |
+| duty-cycle error (%) | at most 2.0 | 0.78 | 0.75 | 0.54 | `divider`, 20 samples, extracted |
+| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.1 | 19.4 | 23.4 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency |
+| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.69 | 11.70 | 11.69 | `model`, two triangle periods, worse of the two worst band alignments |
 | the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
-| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.61 | 0.53 | 0.54 | `model`, noise budget (estimate) |
-| crossover (MHz), phase margin (deg) | reported | 1.00, 55.4 | 1.10, 51.9 | 0.94, 55.5 | `model`, fitted loop values |
-| frequency error at the end of the settling run (ppm) | at most 20 | 0.08 | 1.23 | 0.02 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner |
-| static phase error after trim (ps) | stretch 15 | 6.29 | 6.59 | 6.12 | `loop`, settling run, last microsecond |
-| ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread |
-| sign of the correction of a 100 ps planted error | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode |
-| model against transistors, phase-step response (% of its peak) | at most 20 | 15.9 | 20.1 | 23.8 | not met: the whole run's transistor waveforms against the model's runs repeated after the preset mend below |
-| MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd` |
-| counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter` |
-| filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load |
-| vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap |
-| pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump` |
-| preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias` |
+| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.55 | 0.54 | 0.52 | `model`, noise budget (estimate) |
+| crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.12, 51.6 | 0.89, 55.2 | `model`, fitted loop values |
+| frequency error at the end of the settling run (ppm) | at most 20 | 0.10 | 0.009 | 0.005 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
+| static phase error after trim (ps) | stretch 15 | 5.32 | 6.29 | 3.57 | `loop`, settling run, last microsecond |
+| ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
+| sign of the correction of a planted lag | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode, extracted |
+| model against transistors, step response (% of its peak) | at most 20 | 103.8 | 22.9 | 295.6 | `loop`, not met (below) |
+| MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd`, extracted feedback buffer |
+| counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter`, schematic |
+| filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
+| vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap, schematic |
+| pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump`, schematic |
+| preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias`, schematic |
 
 The logic bench (`logic`, Icarus, no corners) passes every case with no
 unknown output after reset: 0 failures, 0 unknown outputs. Its behavioural loop
 locks from reset in 21.2 us, and in 27.4 us when the band check has to move the
 band once.
 
-The model's agreement with the transistors is not met. In the whole run the
-settling runs at ss_hot and ff_cold read 84.9 and 89.9 %, because the model
-started from the nominal 0.85 V preset while the transistors' taps follow the
-supply. With that mended, the model's runs against the same transistor
-waveforms read 15.9, 20.1 and 23.8 % (the ten all-transistor cycles), so the
-row stays in `signoff/pending` with its three attempts.
-
 The slow-and-cold and fast-and-hot crossings (ss at -40 °C, ff at 125 °C, each
 at 1.71 and 1.89 V) are rows of their own for the VCO, divider (no mismatch),
 MMD, pump and preset buffer benches, and all pass in the same run: fmin at most
-3.087 GHz, fmax at least 3.292 GHz, overlap at least 97 %, device voltages at
+3.092 GHz, fmax at least 3.307 GHz, overlap at least 90 %, device voltages at
 most 1.91 V, pump mismatch at most 2.3 %, buffer settling at most 295 ns.
+
+The model's agreement with the transistors is not met, and it got worse when the
+blocks were drawn. With the bands moved up by the smaller fixed tank capacitor,
+the lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running
+VCO reads 310 to 1560 ppm below the model's fitted tuning curve, and the ten
+cycles read 103.8, 22.9 and 295.6 % (vctrl form). On the schematic the same
+comparison read 15.9, 20.1 and 23.8 % after three recorded attempts, so the row
+stays in `signoff/pending`.
 
 Jitter is an estimate. Device noise comes from `.noise` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
 shaped by the loop. The reference, PFD, MMD and buffer terms are assumed edge
 jitters, not simulated. Bias flicker reaching the VCO's tail is the largest
-term (0.52 ps of the 0.61 ps at tt).
+term (0.45 ps of the 0.55 ps at tt).
 
-The ten cycles with every block on transistors cost about 5000 s of CPU for each
-simulated microsecond at tt, so the loop is proven by the two runs: a settling run
-with a behavioural oscillator fitted to the VCO measured at the same corner, and
-ten reference cycles with every block on transistors, started in lock.
+The ten cycles with every block on transistors cost about 3500 to 4400 s of CPU
+for each simulated microsecond, so the loop is proven by the two runs: a
+settling run with a behavioural oscillator fitted to the VCO measured at the
+same corner, and ten reference cycles with every block on transistors, started
+in lock.
 
 `doc/plots/tuning.png` (VCO bands at each corner), `doc/plots/lock_tt.png` (the
 settling run at tt) and `doc/plots/phase_noise_tt.png` (phase noise by source at
-tt) are drawn by `make plots` from a whole run.
+tt) are drawn by `make plots` from a whole run, with the two layouts below.
 
 The reference spur, the power and the logic's OpenROAD flow are not measured
 yet. They wait for their benches and stand in `signoff/pending`.
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`. Figures
-marked schematic come from those netlists with junction areas and estimated
-wire loads. Nothing has been drawn yet, so no figure comes from an extracted
-layout.
+## Layout
+
+The CML divide-by-2 and the quadrature buffer are drawn by `layout/div2.tcl`
+and `layout/qbuf.tcl`, short Magic scripts that place the kit's device
+generators and wire them by hand. `make layout` writes their GDS and LEF into
+`build/layout`. `signoff/quadrature.toml` checks both cells (DRC, LVS, extraction,
+LEF) and holds the drawn phase error to 3.0 degrees with the `quad` bench, and
+every bench of `signoff/sscg.toml` that holds them simulates their extracted
+netlists.
+
+| cell | size (um) | area (um²) | wiring (fF) | drawing |
+|---|---|---|---|---|
+| div2 | 49 x 95 | 4655 | 271.5 | `doc/plots/layout_div2.png` |
+| qbuf | 45.6 x 27 | 1231.2 | 190.1 | `doc/plots/layout_qbuf.png` |
+
+Area and wiring are signoff's `CELL.area_um2` and `CELL.wiring_fF` from the
+quadrature run. The divider's two latches are mirror images, with the clock,
+track and hold pairs in AABBBBAA order and the 48 tail units of both latches in
+one common-centroid row, dummies at the row ends, a tap strip up the middle and
+a guard ring around the cell. Its cell also carries the tank feed to its top
+edge and the I and Q lines, shielded by vss, to three buffer slots on each side,
+so six buffers placed against its sides need no wiring of their own. The route
+from the VCO's tank to the divider's pins lies between cells and is a 3 fF
+estimate a side in the decks.
+
+The rails carry at most 1.15 mA/um in the divider and 2.1 mA/um in a buffer at
+ff_cold, against the 2.8 mA/um that the kit's technology LEF gives for metal1 at
+90 °C. The kit on this machine gives no figure at 125 °C.
+
+Every other analog block is a hand-written SPICE subcircuit in `cells/`, with
+junction areas and estimated wire loads.
 
 ## Commands
 
@@ -112,7 +145,7 @@ packages of `requirements.txt`, and Debian packages where a tool is missing.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator,
-OpenVAF, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of
+OpenVAF, Yosys, Magic with the kit's sky130A set-up, KLayout's Python module (for `make plots`), Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command of
 this machine. `signoff run signoff/sscg.toml` runs every bench at every corner
 and judges each figure against the locked limits. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -124,9 +157,10 @@ failed is on the pending list.
 |---|---|
 | `cells/` | one block a file: vco, coil, div2, qbuf, mmd, fcount, pfd, pump, lf, bias |
 | `benches/` | ngspice decks of the block benches and their post scripts |
+| `layout/` | Magic scripts of the drawn divide-by-2 and quadrature buffer, and the script that draws their pictures |
 | `rtl/` | the control logic `sscg_ctrl`: sequencer, band search, pump trim, lock detector, registers, triangle and MASH |
 | `tb/` | the self-checking logic testbenches around a behavioural loop, and their runner |
 | `model/` | block measurements, the Verilog-A VCO and model decks, the noise budget, the `model` and `loop` benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`sscg`, `quadrature`), the locked limits and the pending list |
 | `doc/` | design review, design failures, datasheet notes |
 | `tests/` | pytest cases, and the planted-bug patches of the faults in `tests/faults/` |
