@@ -269,9 +269,9 @@ foreach {half left top_x bottom_x} {a 3.29 8.8 10.6 b 12.45 14.8 13.0} {
 # Feedback resistors
 # Upright between the amplifiers and the inverters: the top end meets the
 # gate track, the bottom end comes up beside the body to the stage 1 output,
-# so the long lead hangs on the low impedance side. The leads face away from
+# so the long feed hangs on the low impedance side. The feeds face away from
 # each other and both run to the higher track, so a and b load alike.
-set lead_top [expr {max([track stage1_a], [track stage1_b]) + 0.16}]
+set feed_top [expr {max([track stage1_a], [track stage1_b]) + 0.16}]
 foreach {half x side} {a 22.6 -1 b 24.2 1} {
     box [um [expr {$x - 0.175}]] [um 1.25] [um [expr {$x - 0.175}]] [um 1.25]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rf$half l 10 guard 0
@@ -280,11 +280,11 @@ foreach {half x side} {a 22.6 -1 b 24.2 1} {
     via1 $x $y
     tap gate_$half $x
     set y [track stage1_$half]
-    set lead [expr {$x + $side * 0.75}]
-    rect m1 [expr {$x - $side * 0.125}] 1.3 [expr {$lead + $side * 0.15}] 1.7
-    rect m1 [expr {$lead - 0.1}] 1.3 [expr {$lead + 0.1}] $lead_top
-    via1 $lead $y
-    tap stage1_$half $lead
+    set feed [expr {$x + $side * 0.75}]
+    rect m1 [expr {$x - $side * 0.125}] 1.3 [expr {$feed + $side * 0.15}] 1.7
+    rect m1 [expr {$feed - 0.1}] 1.3 [expr {$feed + 0.1}] $feed_top
+    via1 $feed $y
+    tap stage1_$half $feed
 }
 
 # Inverter chains, keepers and output stage
