@@ -10,7 +10,7 @@ COSIM := build/cosim/spread_cosim.vvp
 APT_PACKAGES := rsync
 SETUP := build/.setup
 
-.PHONY: all setup cosim layout loop quadrature-yield quadrature-run quadrature-sigma quadrature-power test pytest logic signoff plots lock clean
+.PHONY: all setup cosim layout loop quadrature-yield quadrature-run quadrature-sigma quadrature-power quadrature-supply test pytest logic signoff plots lock clean
 
 all: loop
 
@@ -83,6 +83,10 @@ quadrature-run: layout
 # phase error carried by each device group: one-sigma offsets one device at a time, outside CI
 quadrature-sigma: quadrature-run
 	$(PYTHON) benches/quad_sensitivity.py $(SIGMA_RUN) build/quadrature_sigma
+
+# the Q buffers' supply 10 mV above the I buffers', nominal devices
+quadrature-supply: quadrature-run
+	$(PYTHON) benches/quad_supply.py $(SIGMA_RUN) build/quadrature_supply
 
 # power of each buffer stage, one supply a stage
 quadrature-power: quadrature-run

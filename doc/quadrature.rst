@@ -300,14 +300,17 @@ Supply difference between the I and Q sides
 -------------------------------------------
 
 The I buffers (ck0, ck180) and the Q buffers (ck90, ck270) stand on opposite
-sides of the divide-by-2. A hand run of the ``quad`` deck at tt with nominal
-devices, the first four-buffer drawing and the two sides on separate supplies
-(not kept in the repository) moved ck90 and ck270 by 1.37 degrees
-against ck0 and ck180 for each 10 mV between the sides (linear and
-antisymmetric; the duty error moved 0.03 %). That is 0.14 degree a millivolt, so
-the two sides must not differ by more than a fraction of a millivolt. Swapping an
-I and a Q buffer between the sides would not help: whichever two buffers share a
-side, a common delay there gives the same phase error.
+sides of the divide-by-2. ``make quadrature-supply`` runs the ``quad`` deck at tt
+with nominal devices on the drawing that CI builds, once on one supply and once
+with the Q buffers' supply 10 mV above the I buffers' (``benches/quad_supply.py``).
+On the drawing of 38d590a it moved ck90 and ck270 by 1.16 degrees against ck0 and
+ck180 (largest departure 0.10 degree on one supply, 1.26 degrees split). That is
+0.12 degree a millivolt, so the two sides must not differ by more than a fraction
+of a millivolt. Swapping an I and a Q buffer between the sides would not help:
+whichever two buffers share a side, a common delay there gives the same phase
+error. The same 0.2 ps/mV moves all four edges together when the one supply
+moves, so noise on the buffers' supply becomes edge jitter, which the jitter
+budget does not count yet.
 
 The divide-by-2's cell therefore draws both stacks' supplies as mirror images
 about its centre line (``layout/div2.tcl``). The two buffers of a stack stand back
