@@ -302,10 +302,12 @@ Review of the drawn loop
    * - K
      - The I and Q buffer stacks stand on opposite sides of the divide-by-2,
        with ideal supplies in every deck.
-     - A run with the two sides 10 mV apart moved the Q phases 1.37 degrees.
+     - A run with the two sides 10 mV apart moved the Q phases 1.16 degrees
+       (``make quadrature-supply``, drawing of 38d590a).
        The divide-by-2's cell draws both stacks' vdd and vss feeds as mirror
        images from pins at its centre, with all four buffers on alike paths.
-     - The run in ``doc/quadrature.rst`` (no bench holds split supplies); the
+     - ``make quadrature-supply``, outside CI (no bench of the sign-off holds
+       split supplies); the
        drawing, by drc and lvs of ``signoff/quadrature.toml``.
    * - L
      - Rails at 1.15 and 2.1 mA/um against the kit's 2.8 mA/um for metal1,
@@ -315,3 +317,52 @@ Review of the drawn loop
        whole current at one end.
      - Hand figures in ``doc/quadrature.rst``; no check computes current
        density.
+
+Review of the quadrature landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - T
+     - A whole ``.ci/run`` took 87 minutes on 8 cores and 504 CPU-minutes. The
+       loop bench measured every band and trim for model runs that hold one,
+       the model bench ran the control logic in Icarus at every time step, the
+       divider bench started the tank from zero for every probe, and the pump
+       fault reran the model bench at every corner.
+     - The loop bench measures only its band and trim and runs its simulations
+       side by side. The lock runs use the Verilated logic and stop once lock
+       has held. The divider bench's search and both points are segments of
+       one transient. The pump fault is judged by a figure of the pump bench.
+     - The cost table in the README, from the whole run named there, and each
+       bench's own ``cpu`` prints.
+   * - U
+     - With the enable low the four buffers' first inverters stay at their trip
+       points (6 mW for four at tt), and the MMD's dynamic nodes float.
+     - Open. An enable that parks every block with no static current, and a
+       power-down row, are left to a later issue.
+     - Nothing yet.
+   * - V
+     - The split-supply figure came from a run that was not kept, on an earlier
+       drawing. The same 0.2 ps/mV moves all four edges when the one supply
+       moves, which the jitter budget does not count.
+     - The run is kept: 1.16 degrees for 10 mV on the drawing of 38d590a. The
+       edges' and the VCO's supply sensitivities as datasheet rows, with the
+       supply noise that the jitter figure assumes, are open for a later issue.
+     - ``make quadrature-supply``, outside CI. The supply sensitivities: nothing
+       yet.
+   * - W
+     - The layout plots showed the drawing of 06899df.
+     - Both plots are redrawn from the drawing that CI builds.
+     - ``make plots`` (``layout/plot.py``) on the committed layout scripts.
+   * - X
+     - The 3.184 GHz point started the tank afresh, though it reads within
+       0.024 degree of the 3.2 GHz point.
+     - The second point continues the first point's transient with vctrl
+       stepped, and stays a case of its own.
+     - ``divider`` bench at every corner, sample and crossing.
