@@ -98,8 +98,14 @@ set search_hz = 3.1921875e9
 set fast_hz = 3.18203125e9
 set slow_hz = 3.2015625e9
 
-* Every probe starts the tank afresh and times four periods from 1 ns.
-set runs = 0
+* Each probe times two periods of the tank. A probe at a new band code starts the tank from
+* its operating point, where the nodesets put the band switches' ends, and times it from 1.2 ns.
+* The ends of a switch that has just turned follow through 78 kohm: four elements closed in a
+* running tank read 4 % fast 0.6 ns later, and one opened reads 0.09 % slow 1.8 ns later.
+* The second tap's probe of the check continues the first's transient with vctrl stepped,
+* waits 0.2 ns and runs on until two whole periods are past, with 7 % of slack.
+set probes = 0
+set wait = 0.2e-9
 
 * bias and coupling nodes written beside the phases, for the settling figures
 set settle = ( v(ibias_cml) v(ibias_vco) v(xbias.pg) v(xbias.ng) v(xdiv.ck) v(xdiv.ckn) )
@@ -116,179 +122,270 @@ foreach tap 0 1 2
   op
   let level = v(vpre)
   set preset$tap = "$&level"
+  let level = v(vdd)
+  set supply = "$&level"
   destroy $curplot
 end
 alterparam tap = 1
 
-* band search over codes 0 to 16, upper middle first
+* band search over codes 0 to 16, upper middle first, then the check at the outer taps
 set low = 0
 set high = 16
+set code = 8
 set tune = $preset1
-while $low lt $high
-  let middle = floor(($low + $high + 1) / 2)
-  set code = "$&middle"
-  alterparam code = $code
-  alterparam tune = $tune
-  reset
-  tran 3p 2.8n 0 3p
-  let vd = v(tp) - v(tn)
-  let t_first = 0
-  let t_last = 0
-  meas tran t_first when vd=0 rise=1 td=1n
-  meas tran t_last when vd=0 rise=5 td=1n
-  let f_probe = 4 / (t_last - t_first)
-  set f_probe = "$&f_probe"
-  destroy $curplot
-  let count = $runs + 1
-  set runs = "$&count"
-  echo "search: code $code at $tune V, $f_probe Hz"
-  if $f_probe ge $search_hz
-    set low = $code
-  else
-    let below = $code - 1
-    set high = "$&below"
-  end
-end
-set code = $low
-echo "band_search_code = $code"
-
-* band check at the outer taps
+set stage = 0
+set label = search
 set moved = 0
-repeat 2
-  foreach tune $preset0 $preset2
+set fresh = 1
+set f_slow = 3.2e9
+while 1
+  if $fresh = 1
+    if $probes gt 0
+      destroy $curplot
+    end
     alterparam code = $code
     alterparam tune = $tune
     reset
-    tran 3p 2.8n 0 3p
-    let vd = v(tp) - v(tn)
-    let t_first = 0
-    let t_last = 0
-    meas tran t_first when vd=0 rise=1 td=1n
-    meas tran t_last when vd=0 rise=5 td=1n
-    let f_probe = 4 / (t_last - t_first)
-    set f_probe = "$&f_probe"
-    destroy $curplot
-    let count = $runs + 1
-    set runs = "$&count"
-    echo "check: code $code at $tune V, $f_probe Hz"
+    save v(tp) v(tn)
+    let start = 1.2e-9 - $wait
+  else
+    let start = time[length(time) - 1]
+    alter vtune dc = $tune
+  end
+  let stop_at = start + $wait + 3 / (0.93 * $f_slow)
+  set stop_at = "$&stop_at"
+  delete all
+  stop when time = $stop_at
+  if $fresh = 1
+    tran 3p 20n 0 3p
+  else
+    resume
+  end
+  let reached = time[length(time) - 1] ge $stop_at * (1 - 1e-9)
+  if not reached
+    echo "Error: the search transient stopped short of $stop_at s"
+    quit 1
+  end
+  let from = start + $wait
+  set from = "$&from"
+  let vd = v(tp) - v(tn)
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when vd=0 rise=1 td=$from
+  meas tran t_last when vd=0 rise=3 td=$from
+  let ran = (t_first gt $from) and (t_last gt t_first)
+  if not ran
+    echo "Error: no two tank periods in the search probe after $from s"
+    quit 1
+  end
+  let f_probe = 2 / (t_last - t_first)
+  set f_probe = "$&f_probe"
+  set f_slow = $f_probe
+  let count = $probes + 1
+  set probes = "$&count"
+  echo "$label: code $code at $tune V, $f_probe Hz"
+
+  if $stage = 0
+    if $f_probe ge $search_hz
+      set low = $code
+    else
+      let below = $code - 1
+      set high = "$&below"
+    end
+    if $low lt $high
+      let middle = floor(($low + $high + 1) / 2)
+      set code = "$&middle"
+    else
+      set code = $low
+      echo "band_search_code = $code"
+      set stage = 1
+      set label = check
+      set tune = $preset0
+    end
+  else
     if $tune = $preset0
       set f_low = $f_probe
+      set tune = $preset2
+      set fresh = 0
     else
+      set fresh = 1
       set f_high = $f_probe
+      let too_fast = $f_low gt $fast_hz
+      let too_slow = $f_high lt $slow_hz
+      let move = (too_fast ne too_slow) and ($moved = 0) and not (too_fast and $code = 16) and not (too_slow and $code = 0)
+      if move
+        let next = $code + too_fast - too_slow
+        set code = "$&next"
+        set moved = 1
+        set tune = $preset0
+      else
+        break
+      end
     end
-  end
-  let too_fast = $f_low gt $fast_hz
-  let too_slow = $f_high lt $slow_hz
-  let move = (too_fast ne too_slow) and ($moved = 0) and not (too_fast and $code = 16) and not (too_slow and $code = 0)
-  if move
-    let next = $code + too_fast - too_slow
-    set code = "$&next"
-    set moved = 1
-  else
-    break
   end
 end
 echo "band_code = $code"
+destroy $curplot
 
-* control voltage for each point, by secant steps from the outer taps
-* The two probes nearest the aim are kept, and a step stays within 0.2 to 1.6 V.
-* A probe reads 200 to 800 ppm fast against the window of the phases. Every run
-* shifts the aim by the difference it showed, and a run that misses its point by
-* more than 500 ppm is searched again with the new aim.
-set v_a = $preset0
-set f_a = $f_low
-set v_b = $preset2
-set f_b = $f_high
-set offset = 0
+* control voltage for each point, in the transient that reads the phases
+* It starts from its operating point at the band code, so that the switch ends and the
+* varactor gates start settled, at the control voltage that the taps' probes put on 3.2 GHz.
+* A tune probe times four periods from 0.3 ns after its step and aims within 100 ppm. Steps
+* use the slope between the taps, renewed from two probes at least 20 mV apart: the varactor
+* gates follow a step through their feeds for about 15 ns, which spoils the slope of closer
+* pairs. The phases are read over the two 1.6 GHz cycles after the probe that lands, so the
+* landing probe also holds the window before them. They need about 5 ns from the start and
+* 1.3 ns after the step to 3.184 GHz, so a probe lands from 4.2 ns and from 1.2 ns after that
+* step at the earliest.
+let slope = ($f_high - $f_low) / ($preset2 - $preset0)
+set chord = "$&slope"
+set slope = "$&slope"
+let step = $preset0 + (3.2e9 - $f_low) / $slope
+let step = min(max(step, 0.2), 1.6)
+set tune = "$&step"
+set v_b = $tune
+alterparam code = $code
+alterparam tune = $tune
+reset
+save v(tp) v(tn) v(ck0) v(ck90) v(ck180) v(ck270) v(vdd) v(vctrl) vdiv#branch vbuf#branch $settle
+set tune_probes = 0
+set running = 0
 foreach point 3200 3184
   let target = $point * 1e6
   set target = "$&target"
   set landed = 0
-  foreach attempt 1 2
-    let aim = $target * (1 + $offset)
-    set aim = "$&aim"
-    repeat 6
-      let miss = abs($f_b - $aim) / $aim
-      if miss lt 1e-4
-        break
-      end
-      let step = $v_b + ($aim - $f_b) * ($v_b - $v_a) / ($f_b - $f_a)
-      let step = min(max(step, 0.2), 1.6)
-      set tune = "$&step"
-      alterparam code = $code
-      alterparam tune = $tune
-      reset
-      tran 3p 2.8n 0 3p
-      let vd = v(tp) - v(tn)
-      let t_first = 0
-      let t_last = 0
-      meas tran t_first when vd=0 rise=1 td=1n
-      meas tran t_last when vd=0 rise=5 td=1n
-      let f_probe = 4 / (t_last - t_first)
-      set f_probe = "$&f_probe"
-      destroy $curplot
-      let count = $runs + 1
-      set runs = "$&count"
-      echo "tune: code $code at $tune V, $f_probe Hz"
-      let far_a = abs($f_a - $aim) gt abs($f_b - $aim)
-      if far_a
-        set v_a = $v_b
-        set f_a = $f_b
-      end
-      set v_b = $tune
-      set f_b = $f_probe
+  set earliest = 0
+  if $point = 3200
+    set earliest = 4.2e-9
+  else
+    let after = time[length(time) - 1] + 1.2e-9
+    set earliest = "$&after"
+    let step = $v_b + ($target - $f_b) / $slope
+    let step = min(max(step, 0.2), 1.6)
+    set tune = "$&step"
+  end
+  repeat 8
+    if $running = 0
+      let start = 1.5e-9 - 0.3e-9
+    else
+      let start = time[length(time) - 1]
+      alter vtune dc = $tune
     end
-    let miss = abs($f_b - $aim) / $aim
-    if miss ge 1e-4
-      break
+    let stop_at = start + 0.3e-9 + 5 / (0.97 * $target)
+    set stop_at = "$&stop_at"
+    delete all
+    stop when time = $stop_at
+    if $running = 0
+      tran 3p 60n 0 3p
+      set running = 1
+    else
+      resume
     end
-
-    * phases, read over the last two cycles of 1.6 GHz
-    alterparam code = $code
-    alterparam tune = $v_b
-    reset
-    tran 3p 12n 8.5n 3p
-    let count = $runs + 1
-    set runs = "$&count"
+    let reached = time[length(time) - 1] ge $stop_at * (1 - 1e-9)
+    if not reached
+      echo "Error: the phase transient stopped short of $stop_at s"
+      quit 1
+    end
+    let from = start + 0.3e-9
+    set from = "$&from"
     let vd = v(tp) - v(tn)
     let t_first = 0
     let t_last = 0
-    meas tran t_first when vd=0 rise=1 td=10.5n
-    meas tran t_last when vd=0 rise=4 td=10.5n
-    let f_run = 3 / (t_last - t_first)
-    let f_ghz = f_run / 1e9
-    echo "run: code $code at $v_b V, $&f_ghz GHz in the window"
-    let shift = $f_b / f_run - 1
-    set offset = "$&shift"
-    let miss = abs(f_run - $target) / $target
-    let limit = 5e-4 * $attempt
-    if miss lt limit
-      set landed = 1
-      if $point = 3200
-        meas tran idiv avg i(vdiv) from=10.75n to=12n
-        meas tran ibuf avg i(vbuf) from=10.75n to=12n
-        meas tran vsup avg v(vdd) from=10.75n to=12n
-        let div2_mw = -1000 * idiv * vsup
-        let qbuf_mw = -1000 * ibuf * vsup
-        echo "div2_mw = $&div2_mw"
-        echo "qbuf_mw = $&qbuf_mw"
-      end
-      let vsupply = v(vdd)
-      let tank = v(tp) - v(tn)
-      set wr_singlescale
-      set wr_vecnames
-      wrdata phases_{$point}.txt v(ck0) v(ck90) v(ck180) v(ck270) vsupply tank $settle
-      destroy $curplot
-      break
+    meas tran t_first when vd=0 rise=1 td=$from
+    meas tran t_last when vd=0 rise=5 td=$from
+    let ran = (t_first gt $from) and (t_last gt t_first)
+    if not ran
+      echo "Error: no four tank periods in the tune probe after $from s"
+      quit 1
     end
-    destroy $curplot
+    let f_probe = 4 / (t_last - t_first)
+    set f_probe = "$&f_probe"
+    let count = $tune_probes + 1
+    set tune_probes = "$&count"
+    echo "tune: code $code at $tune V, $f_probe Hz"
+    let apart = abs($tune - $v_b) ge 0.02
+    if apart
+      let slope = ($f_probe - $f_b) / ($tune - $v_b)
+      let slope = min(max(slope, 0.5 * $chord), 2 * $chord)
+      set slope = "$&slope"
+    end
+    set v_b = $tune
+    set f_b = $f_probe
+    let miss = abs($f_b - $target) / $target
+    let early = $from lt $earliest
+    if miss lt 1e-4
+      if not early
+        set landed = 1
+        break
+      end
+    else
+      let step = $v_b + ($target - $f_b) / $slope
+      let step = min(max(step, 0.2), 1.6)
+      set tune = "$&step"
+    end
   end
   if $landed = 0
-    echo "Error: no control voltage in band $code puts the tank within 0.1 % of $point MHz"
-    break
+    echo "Error: no control voltage in band $code puts the tank within 100 ppm of $point MHz"
+    quit 1
   end
+
+  * phases, read over the two 1.6 GHz cycles after the landing probe
+  let start = time[length(time) - 1]
+  let stop_at = start + 2.2 / (0.97 * $target) * 2
+  set stop_at = "$&stop_at"
+  delete all
+  stop when time = $stop_at
+  resume
+  let reached = time[length(time) - 1] ge $stop_at * (1 - 1e-9)
+  if not reached
+    echo "Error: the phase transient stopped short of $stop_at s"
+    quit 1
+  end
+  set from = "$&start"
+  let vd = v(tp) - v(tn)
+  let t_first = 0
+  let t_cycle = 0
+  let t_last = 0
+  meas tran t_first when vd=0 rise=1 td=$from
+  meas tran t_cycle when vd=0 rise=3 td=$from
+  meas tran t_last when vd=0 rise=4 td=$from
+  let ran = (t_first gt $from) and (t_cycle gt t_first) and (t_last gt t_cycle)
+  if not ran
+    echo "Error: no three tank periods in the phase window after $from s"
+    quit 1
+  end
+  let f_run = 3 / (t_last - t_first)
+  let f_ghz = f_run / 1e9
+  echo "run: code $code at $v_b V, $&f_ghz GHz in the window"
+  * supply power over one whole 1.6 GHz cycle
+  if $point = 3200
+    let idiv = 0
+    let ibuf = 0
+    meas tran idiv avg i(vdiv) from=$&t_first to=$&t_cycle
+    meas tran ibuf avg i(vbuf) from=$&t_first to=$&t_cycle
+    let ran = (idiv lt 0) and (ibuf lt 0)
+    if not ran
+      echo "Error: no supply current in the phase window"
+      quit 1
+    end
+    let div2_mw = -1000 * idiv * $supply
+    let qbuf_mw = -1000 * ibuf * $supply
+    echo "div2_mw = $&div2_mw"
+    echo "qbuf_mw = $&qbuf_mw"
+  end
+  let vsupply = v(vdd)
+  let tank = v(tp) - v(tn)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata phases_{$point}.txt v(ck0) v(ck90) v(ck180) v(ck270) vsupply tank v(vctrl) $settle
   echo "vctrl_{$point}_v = $v_b"
 end
-echo "search_runs = $runs"
+let length_ns = 1e9 * time[length(time) - 1]
+echo "phase_ns = $&length_ns"
+echo "probes = $probes"
+echo "tune_probes = $tune_probes"
+
+* CPU seconds of this ngspice process, user and system, from its /proc entry
+shell python3 -c "import os;f=lambda p:int(open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split()[1]);c=lambda p:open('/proc/%d/comm'%p).read().strip();a=os.getppid();p=a if c(a)=='ngspice' else f(a);t=open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();print('cpu_s %s %.1f'%(chr(61),(int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')) if c(p)=='ngspice' else 'Error: no ngspice process above the shell')"
 .endc
 .end

@@ -10,6 +10,9 @@ from model import measure  # noqa: E402
 
 PHASES = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 
+# The deck steps vctrl in one transient, so both windows must lie after its last step.
+CONTROL = "v(vctrl)"
+
 # tank frequency of each point, MHz
 POINTS = (3200, 3184)
 
@@ -47,7 +50,7 @@ def mean(t, v, window):
 
 def point_figures(table, target_hz):
     """Figures of one point: phase and duty errors, tank frequency, and drifts against the window before."""
-    missing = [name for name in ("time", "vsupply", "tank") + PHASES if name not in table]
+    missing = [name for name in ("time", "vsupply", "tank", CONTROL) + PHASES if name not in table]
     if missing:
         raise ValueError(f"no column {', '.join(missing)}")
     t = table["time"]
@@ -55,6 +58,11 @@ def point_figures(table, target_hz):
     # CMOS phases, so judge them at half the supply
     level = 0.5 * float(table["vsupply"].mean())
     before, read = windows(t, table[PHASES[0]], level)
+
+    span = cut(t, (before[0], read[1]))
+    moved = float(np.ptp(table[CONTROL][span]))
+    if moved > 1e-6:
+        raise ValueError(f"vctrl moved by {1000 * moved:.3f} mV inside the windows that are read")
 
     errors = {}
     for name, window in (("before", before), ("read", read)):
@@ -68,7 +76,7 @@ def point_figures(table, target_hz):
                          f"more than {100 * TOLERANCE:g} % from {target_hz / 1e9:g} GHz")
 
     # bias and coupling nodes, cycle means against the window before
-    nodes = [name for name in table if name not in ("time", "vsupply", "tank") + PHASES]
+    nodes = [name for name in table if name not in ("time", "vsupply", "tank", CONTROL) + PHASES]
     if not nodes:
         raise ValueError("no bias or coupling node to check for settling")
     settle = max(abs(mean(t, table[name], read) - mean(t, table[name], before)) for name in nodes)

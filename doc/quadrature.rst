@@ -24,16 +24,29 @@ own deck and at its own 3 ps step it finds the bias block's three preset taps,
 runs the control logic's band search (the largest code that reaches the middle
 of the full-depth spread at the 0.85 V tap) and band check (one move when the
 0.55 or 1.15 V tap misses its count), and then steps vctrl by secants until the
-tank is within 0.1 % of 3.2 GHz, and again of 3.184 GHz. Each point then runs
-for 12 ns and the phases are read over its last two cycles at 1.6 GHz. A run that
-does not land within 0.1 % prints an error, which voids it.
+tank is within 100 ppm of 3.2 GHz, and again of 3.184 GHz.
 
-With the drawn blocks a run costs about 115 CPU-s (whole run of commit a533d19).
-At ff_cold the operating point of 12 of the 20 samples still needs ngspice's
-transient fallback. The bench shows that the phases are read settled: over every
-run of that whole run, no bias or coupling node's cycle mean moved by more than
-1.05 mV between the last two windows, and the phase and duty errors by more
-than 0.007 degree and 0.003 %.
+Each of these steps is a segment of a transient that goes on from where the
+last one stopped (``stop when time``, ``alter`` on the band or tune source,
+``resume``), so the tank starts from zero only at a new band code. A probe at a
+new band code times two tank periods from 1.2 ns; the check's second tap and
+every tune probe continue the transient with vctrl stepped. The phases of the
+3.2 GHz point are read over the two 1.6 GHz cycles after the probe that lands,
+and the 3.184 GHz point goes on from there with vctrl stepped again, so it
+stays a case of its own without a cold start. After every segment the deck
+fails the run unless the transient reached its stop and every measure ran, and
+the post script fails it unless both windows lie after the last step of vctrl
+and the tank ran within 0.1 % of its target. The two points' figures are
+printed under their own names, and the worse of the two is the figure.
+
+A run now costs about 40 CPU-s, printed by the bench as ``cpu_s`` (38 to 47 s
+over tt and its four supply and temperature crossings, single-bench run of the
+working tree before commit; 115 s in the whole run of commit a533d19, when every
+probe started cold and each point ran 12 ns). The bench shows that the phases
+are read settled: it prints, for each point, how far every bias and coupling
+node's cycle mean moved between the last two windows (at most 1.75 mV in that
+run, where the varactor gates still follow the step to 3.184 GHz) and how far
+the phase and duty errors moved (at most 0.017 degree and 0.012 %).
 
 Where the power goes
 --------------------

@@ -25,7 +25,7 @@ def clock(t, period, duty=0.5, delay=0.0, edge=20e-12):
     return 1.8 * np.interp(phase, corners, levels)
 
 
-def table(tank_hz=3.2e9, skew_deg=(0, 0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5), node=None, length=5e-9):
+def table(tank_hz=3.2e9, skew_deg=(0, 0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5), node=None, length=5e-9, step_at=None):
     t = np.arange(0, length, 1e-12)
     period = 2 / tank_hz
     columns = {"time": t, "vsupply": np.full(t.size, 1.8), "tank": np.sin(2 * np.pi * tank_hz * t + 0.3)}
@@ -33,6 +33,7 @@ def table(tank_hz=3.2e9, skew_deg=(0, 0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5), node=
         delay = period * (k * 90 + skew_deg[k]) / 360 + period / 8
         columns[name] = clock(t, period, duty[k], delay)
     columns["v(ibias_cml)"] = np.full(t.size, 0.84) if node is None else node(t)
+    columns[post.CONTROL] = np.where(t < step_at, 0.80, 0.77) if step_at is not None else np.full(t.size, 0.77)
     return columns
 
 
@@ -107,6 +108,24 @@ def test_point_missing_column_fails():
     del columns["tank"]
     with pytest.raises(ValueError, match="tank"):
         post.point_figures(columns, 3.2e9)
+
+
+def test_point_missing_control_voltage_fails():
+    columns = table()
+    del columns[post.CONTROL]
+    with pytest.raises(ValueError, match="vctrl"):
+        post.point_figures(columns, 3.2e9)
+
+
+def test_point_control_step_before_the_windows_passes():
+    # the windows are the last four 1.6 GHz cycles, from about 2.3 ns on
+    figures = post.point_figures(table(step_at=1.5e-9), 3.2e9)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_point_control_step_inside_the_windows_fails():
+    with pytest.raises(ValueError, match="vctrl moved by 30.000 mV"):
+        post.point_figures(table(step_at=3.0e-9), 3.2e9)
 
 
 def test_point_without_settle_nodes_fails():
