@@ -10,7 +10,7 @@ COSIM := build/cosim/spread_cosim.vvp
 APT_PACKAGES := rsync
 SETUP := build/.setup
 
-.PHONY: all setup cosim layout loop quadrature-yield quadrature-run quadrature-sigma quadrature-power quadrature-supply test pytest logic signoff plots lock clean
+.PHONY: all setup cosim layout loop quadrature-yield quadrature-run quadrature-sigma quadrature-power quadrature-supply lock-compare test pytest logic signoff plots lock clean
 
 all: loop
 
@@ -54,10 +54,14 @@ build/layout/%.gds: layout/%.tcl $(SETUP)
 # main job: the loop at the typical corner and its table
 # signoff sim also exits 1 for a row that is printed and missed, so we end 0 when every
 # row has a figure (met or missed) and fail only when a run gave none.
+# signoff keeps the bench's output in its log until the end, so we follow the log's progress lines.
 LOOP_TABLE := build/signoff/sscg.sim.loop/spec/table.md
+LOOP_LOG := build/signoff/sscg.sim.loop/spec/loop/tt/command.log
 
 loop: cosim layout
-	@rm -f $(LOOP_TABLE); $(SIGNOFF) sim signoff/sscg.toml loop --corner tt || true
+	@rm -f $(LOOP_TABLE) $(LOOP_LOG); \
+	( tail -F -n +1 --pid=$$$$ $(LOOP_LOG) 2>/dev/null | grep --line-buffered -E '^\[|^loop bench' >&2 & ); \
+	$(SIGNOFF) sim signoff/sscg.toml loop --corner tt || true
 	@test -s $(LOOP_TABLE) || { echo "loop: no results table" >&2; exit 1; }
 	@cat $(LOOP_TABLE)
 	@if awk -F'|' 'NR > 2 && $$9 !~ /^ *(met|missed) /' $(LOOP_TABLE) | grep -q .; then \
@@ -91,6 +95,13 @@ quadrature-supply: quadrature-run
 # power of each buffer stage, one supply a stage
 quadrature-power: quadrature-run
 	$(PYTHON) benches/quad_power.py $(SIGMA_RUN) build/quadrature_power
+
+# one lock run of the model bench at tt on the Verilated control logic and on its Icarus image, outside CI
+MODEL_TT := build/signoff/sscg.sim.model/spec/model/tt
+
+lock-compare: cosim layout
+	@rm -rf $(MODEL_TT); $(SIGNOFF) sim signoff/sscg.toml model --corner tt || true
+	$(PYTHON) -m model.lock_compare $(MODEL_TT)
 
 test: pytest logic signoff
 

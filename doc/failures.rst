@@ -421,10 +421,16 @@ A 3.2 GHz quadrature oscillator ran 1300 ppm slow
 
 The control logic's co-simulation doubled the model's CPU
   An Icarus image under d_cosim is called at every time step. The spread logic
-  alone now runs as a Verilator library. The Verilator build of the whole
-  control logic ran the MMD but never left the first band-search step, while
-  the Icarus image locks, so the lock runs keep Icarus. The cause is not found
-  and the bench's CPU stands in ``signoff/pending``.
+  alone ran as a Verilator library from the first; the Verilator build of the
+  whole control logic ran the MMD but never left the first band-search step.
+  The cause: a Verilator library's inputs start at 0 and Icarus's at x, so the
+  reset input never fell under Verilator, and the register block, clocked by
+  the idle sck, never left its power-up state. The wrapper now holds the IP's
+  reset high until the first reference edge, lets it fall there and follows the
+  deck's reset from then on, under both simulators; the lock runs use the
+  Verilator library, fail when the band has not left its first probe within
+  5 us, and stop at the lock flag. ``python3 -m model.lock_compare`` repeats one
+  lock run on the Icarus image and requires the same band, trim and lock time.
 
 No divided clock from power-up in the model
   The behavioural MMD stayed unknown until a restart pulse, so the watchdog

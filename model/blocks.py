@@ -11,7 +11,7 @@ from model.corner import (BAND_BITS, PRESET_V, TRIM_REFERENCE_HZ_PER_V, VCTRL_FI
 
 # VCO at the corner
 
-def vco_deck(corner, code, voltages):
+def vco_deck(corner, code, voltages, stop_s=16e-9):
     vdd = corner.vdd
     sweep = " ".join(f"{v:.3f}" for v in voltages)
     return (corner.preamble(f"VCO tuning at band {code}")
@@ -30,7 +30,7 @@ def vco_deck(corner, code, voltages):
             ".control\n"
             f"foreach vc {sweep}\n"
             "  alter vcontrol dc=$vc\n"
-            "  tran 4p 16n 0 4p\n"
+            f"  tran 4p {stop_s:.4e} 0 4p\n"
             "  wrdata vco_$vc v(tp) v(tn)\n"
             "  destroy all\n"
             "end\n"

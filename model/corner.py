@@ -1,7 +1,10 @@
 """Running ngspice decks at one sign-off corner, and the sources they share."""
 
+import copy
 import os
 import subprocess
+import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -20,6 +23,7 @@ COSIM_IMAGE = "build/cosim/spread_cosim.vvp"
 BAND_BITS = 16
 VCTRL_FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 SPREAD_BOTTOM_FRACTION = 30148
+NGSPICE_SLOTS = 3
 
 # varactor input on vctrl at 0.85 V, tt; the VCO's MIM on vctrl is measured with the filter
 VCO_INPUT_F = 0.5e-12
@@ -48,6 +52,10 @@ class Corner:
     folder: Path
     root: Path
     cpu: dict = field(default_factory=dict)
+    parts: dict = field(default_factory=dict)
+    part: str = None
+    slots: threading.Semaphore = field(default_factory=lambda: threading.Semaphore(NGSPICE_SLOTS), repr=False)
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False)
 
     @classmethod
     def from_environment(cls):
@@ -72,20 +80,46 @@ class Corner:
                 ".option method=trap\n"
                 f"vsupply vdd 0 {self.vdd}\n")
 
+    def for_part(self, name):
+        """The same corner, with the CPU of its runs added to the part `name` as well."""
+        view = copy.copy(self)
+        view.part = name
+        return view
+
+    def execute(self, name, command, log, cwd):
+        """Run one child process and record its own CPU seconds, whatever runs beside it."""
+        with self.slots:
+            self.progress(f"{name} started")
+            with open(log, "w") as stream:
+                child = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT,
+                                         stdin=subprocess.DEVNULL)
+                try:
+                    _, status, usage = os.wait4(child.pid, 0)
+                except BaseException:
+                    child.kill()
+                    child.wait()
+                    raise
+                child.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu[name] = seconds
+            if self.part is not None:
+                self.parts[self.part] = self.parts.get(self.part, 0.0) + seconds
+        self.progress(f"{name} ended, {seconds:.1f} s of CPU")
+        return child.returncode
+
+    def progress(self, text):
+        print(f"[{self.name}] {text}", file=sys.stderr, flush=True)
+
     def run(self, name, deck):
         """Run one deck in the corner's folder; return its log text."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log = self.folder / f"{name}.log"
-        began = os.times()
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        ended = os.times()
-        self.cpu[name] = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
+        code = self.execute(name, ["ngspice", "-b", path.name], log, self.folder)
         text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {name} (exit {result.returncode}); see {log}")
+        if code != 0:
+            raise BenchError(f"ngspice failed on {name} (exit {code}); see {log}")
         for line in text.splitlines():
             if "fatal" in line.lower() or line.startswith("Error"):
                 raise BenchError(f"ngspice reported '{line.strip()}' on {name}; see {log}")

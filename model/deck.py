@@ -33,12 +33,11 @@ CTRL_SOURCES = ("model/cosim/model_ctrl.sv",) + CONTROL_SOURCES
 
 
 def build(corner):
-    """Compile the oscillator and both logic models into the corner's folder, fresh for every run.
+    """Compile the oscillator and the logic models into the corner's folder, fresh for every run.
 
-    The spread logic goes through Verilator, because ngspice calls an Icarus d_cosim on every
-    time step and that doubled the cost of a run. The control logic goes through Icarus: its
-    Verilator library (vlnggen) ran the MMD but never left the first band of the search, while
-    the same sources in Icarus search, count and lock.
+    Both logic models run as Verilator libraries, because ngspice calls an Icarus d_cosim on
+    every time step, which doubled the cost of a spread run. The control logic is also built
+    as an Icarus image, so that a lock run can be repeated on it (Setup.control_simulator).
     """
     folder = corner.folder
     osdi = folder / "vco_model.osdi"
@@ -47,26 +46,36 @@ def build(corner):
     if not osdi.is_file() or osdi.stat().st_size == 0:
         raise BenchError(f"openvaf wrote no {osdi}")
 
-    library = folder / "model_logic.so"
-    scratch = folder / "model_logic_build"
+    verilate(corner, "model_logic", LOGIC_SOURCES)
+    build_control(corner)
+
+
+def build_control(corner):
+    """The control logic as model_ctrl.so (Verilator) and model_ctrl.vvp (Icarus)."""
+    verilate(corner, "model_ctrl", CTRL_SOURCES)
+    image = corner.folder / "model_ctrl.vvp"
+    image.unlink(missing_ok=True)
+    compile_step(["iverilog", "-g2012", "-Wno-timescale", "-s", "model_ctrl", "-o", str(image)]
+                 + [str(corner.root / source) for source in CTRL_SOURCES], corner.folder)
+    if not image.is_file() or image.stat().st_size == 0:
+        raise BenchError(f"iverilog wrote no {image}")
+
+
+def verilate(corner, top, sources):
+    """Build <top>.so in the corner's folder with ngspice's vlnggen."""
+    library = corner.folder / f"{top}.so"
+    scratch = corner.folder / f"{top}_build"
     library.unlink(missing_ok=True)
     scratch.mkdir(exist_ok=True)
     built = scratch / ".so"
     built.unlink(missing_ok=True)
-    compile_step(["ngspice", "vlnggen", "--", "--top-module", "model_logic", "--build-jobs", "1"]
-                 + [str(corner.root / source) for source in LOGIC_SOURCES], scratch)
+    compile_step(["ngspice", "vlnggen", "--", "--top-module", top, "--build-jobs", "1"]
+                 + [str(corner.root / source) for source in sources], scratch)
     # vlnggen names its library after the first .v file, and we give it none, so it writes
     # ".so"; it also returns 0 on failure, so we check for the file
     if not built.is_file() or built.stat().st_size == 0:
-        raise BenchError(f"vlnggen built no library for model_logic (see {scratch})")
+        raise BenchError(f"vlnggen built no library for {top} (see {scratch})")
     built.rename(library)
-
-    image = folder / "model_ctrl.vvp"
-    image.unlink(missing_ok=True)
-    compile_step(["iverilog", "-g2012", "-Wno-timescale", "-s", "model_ctrl", "-o", str(image)]
-                 + [str(corner.root / source) for source in CTRL_SOURCES], folder)
-    if not image.is_file() or image.stat().st_size == 0:
-        raise BenchError(f"iverilog wrote no {image}")
 
 
 def compile_step(command, where):
@@ -83,7 +92,7 @@ class Setup:
     The MMD restarts at restart_s, the PFD is held in reset until pfd_release_s, and the
     preset switches tie the filter to preset_v until preset_release_s. With control set,
     sscg_ctrl sets all of these from its reset, which is released at restart_s, and band
-    and trim are unused.
+    and trim are unused; with stop_at_lock, such a run ends when sscg_ctrl flags lock.
     """
 
     band: int
@@ -97,6 +106,8 @@ class Setup:
     spread_on_s: float = None
     shift_hz: float = 0.0
     control: bool = False
+    control_simulator: str = "verilator"
+    stop_at_lock: bool = False
 
 
 def band_levels(code, vdd):
@@ -169,10 +180,11 @@ def control_logic(blocks, setup, vdd):
     return ("* control logic from reset\n"
             f"vlogicreset logicreset 0 pwl(0 0 {setup.restart_s:.6e} 0 {setup.restart_s + 1e-11:.6e} {vdd})\n"
             "acontrols [logicreset] [resetd] controlbridge\n"
+            f"bbandcode bandcode 0 v = ({'+'.join(f'v(band{bit})' for bit in range(BAND_BITS))})/{vdd}\n"
+            "btrimcode trimcode 0 v = 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)\n"
             f"alogic [ckd refd resetd] [divd pfdholdd preend presel1d presel0d trim3d trim2d trim1d trim0d {bands} "
             "lockd calfaild noclockd] ctrlmodel\n"
-            f".model ctrlmodel d_cosim simulation=\"ivlng\" sim_args=[\"model_ctrl.vvp\"] "
-            f"delay={blocks.mmd_delay_s:.4e}\n"
+            f".model ctrlmodel d_cosim {control_image(setup)} delay={blocks.mmd_delay_s:.4e}\n"
             f"abands [{bands}] [{' '.join(f'band{bit}' for bit in reversed(range(BAND_BITS)))}] bandbridge\n"
             f".model bandbridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p\n"
             "acodes [preend presel1d presel0d trim3d trim2d trim1d trim0d lockd calfaild noclockd] "
@@ -184,6 +196,15 @@ def control_logic(blocks, setup, vdd):
             f"bpretap pretap 0 v = v(sel0) > 0.5 ? {middle:.6f} : (v(sel1) > 0.5 ? {high:.6f} : {low:.6f})\n"
             "rpre pretap vpre 700\n"
             f"bpump 0 vcp i = {trim_pump_expression(blocks)}\n")
+
+
+def control_image(setup):
+    """The control logic as the Verilator library or the Icarus image, both made by build."""
+    if setup.control_simulator == "verilator":
+        return 'simulation="./model_ctrl.so"'
+    if setup.control_simulator == "icarus":
+        return 'simulation="ivlng" sim_args=["model_ctrl.vvp"]'
+    raise BenchError(f"no control logic image for simulator '{setup.control_simulator}'")
 
 
 def trim_pump_expression(blocks):
@@ -219,7 +240,7 @@ def deck(corner, blocks, setup, label, sampled=True):
     and_delay = max(blocks.pfd_reset_s - 2 * BRIDGE_DELAY_S, BRIDGE_DELAY_S)
     half_period = 0.5 / REFERENCE_HZ - REFERENCE_EDGE_S
     logic = control_logic(blocks, setup, vdd) if setup.control else fixed_logic(blocks, setup, vdd)
-    saved = " v(diva) v(ref)" if not sampled else (" v(lock) v(calfail)" if setup.control else "")
+    saved = " v(diva) v(ref)" if not sampled else (" v(lock) v(calfail) v(bandcode) v(trimcode)" if setup.control else "")
 
     # sampled runs keep only points every SAMPLE_S, interpolated, which the phase needs
     options = "method=trap interp" if sampled else "method=trap"
@@ -269,7 +290,7 @@ def deck(corner, blocks, setup, label, sampled=True):
             ".control\n"
             "set num_threads=1\n"
             "pre_osdi vco_model.osdi\n"
-            "save x y vctrl vcp diva ref lock calfail\n"
+            f"save x y vctrl vcp diva ref lock calfail{' bandcode trimcode' if setup.control else ''}\n"
             + rail_stops(setup, vdd)
             + f"tran {SAMPLE_S} {setup.stop_s:.6e} 0 {MAX_STEP_S}\n"
             f"wrdata {label}.txt v(x) v(y) v(vctrl) v(vcp){saved}\n"
@@ -277,10 +298,12 @@ def deck(corner, blocks, setup, label, sampled=True):
 
 
 def rail_stops(setup, vdd):
-    """A run through the control logic stops once vctrl reaches a rail: that loop can no longer lock."""
+    """A run through the control logic stops once vctrl reaches a rail: that loop can no longer lock.
+    With stop_at_lock it also stops when the lock flag rises."""
     if not setup.control:
         return ""
-    return f"stop when v(vctrl) < {RAIL_MARGIN_V}\nstop when v(vctrl) > {vdd - RAIL_MARGIN_V}\n"
+    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock else ""
+    return f"stop when v(vctrl) < {RAIL_MARGIN_V}\nstop when v(vctrl) > {vdd - RAIL_MARGIN_V}\n" + flag
 
 
 def railed(waves, vdd):
@@ -293,7 +316,8 @@ def run(corner, blocks, setup, label):
     corner.run(label, deck(corner, blocks, setup, label))
     waves = read_waves(corner, f"{label}.txt")
     t = waves["time"]
-    stopped = t.size >= 10 and setup.control and railed(waves, corner.vdd)
+    flagged = t.size >= 10 and setup.control and setup.stop_at_lock and column(waves, "lock")[-1] > 0.5
+    stopped = t.size >= 10 and setup.control and (railed(waves, corner.vdd) or flagged)
     if t.size < 10 or (t[-1] < setup.stop_s * 0.999 and not stopped):
         raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us of {setup.stop_s * 1e6:.3f}")
     x, y = column(waves, "x"), column(waves, "y")
@@ -303,9 +327,12 @@ def run(corner, blocks, setup, label):
     result = {"time": t, "phase": np.unwrap(np.arctan2(y, x)), "vctrl": column(waves, "vctrl"),
               "vcp": column(waves, "vcp")}
     if setup.control:
-        result["railed_at_s"] = float(t[-1]) if stopped else None
+        result["railed_at_s"] = float(t[-1]) if stopped and not flagged else None
+        result["flagged_at_s"] = float(t[-1]) if flagged else None
         result["lock"] = column(waves, "lock")
         result["calfail"] = column(waves, "calfail")
+        result["bandcode"] = column(waves, "bandcode")
+        result["trimcode"] = column(waves, "trimcode")
     return result
 
 

@@ -14,6 +14,13 @@ from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_TARGET_HZ, Bench
 BAND_VOLTAGES = (0.55, 0.85, 1.15)
 PUMP_VOLTAGES = (0.55, 0.85, 1.15)
 TRIM_CODES = range(16)
+WORKERS = 2
+
+# The band frequencies still creep down by a few hundred kHz, with a time constant of about
+# 3 ns, after the start-up swing has settled. Counting from 8 to 11 ns instead of 6 to 16 ns
+# moved bands 0, 8 and 16 by at most 0.06 MHz at any of the three voltages at tt.
+BAND_SETTLE_S = 8e-9
+BAND_STOP_S = 11e-9
 FILTER_NODES = {
     frozenset(("vcp", "vzero")): "r1",
     frozenset(("vzero", "vss")): "c1",
@@ -25,13 +32,26 @@ FILTER_NODES = {
 
 @dataclass
 class BandTable:
-    """Frequency of every band at 0.55, 0.85 and 1.15 V, and the quadratic through them."""
+    """Frequency of every band at 0.55, 0.85 and 1.15 V, and the quadratic through them.
+
+    A table measured at some bands only lists them in `measured`; every other row holds a copy
+    of a measured one, so that the model's blend of neighbouring rows stays on the measured band,
+    and asking for such a band is an error.
+    """
 
     frequencies: np.ndarray
     voltages: tuple = BAND_VOLTAGES
     shift_hz: float = 0.0
+    measured: tuple = tuple(range(BAND_BITS + 1))
+
+    @classmethod
+    def single(cls, code, row):
+        if not 0 <= code <= BAND_BITS:
+            raise BenchError(f"band code {code} is outside 0 to {BAND_BITS}")
+        return cls(np.tile(np.asarray(row, dtype=float), (BAND_BITS + 1, 1)), measured=(code,))
 
     def __post_init__(self):
+        self.measured = tuple(self.measured)
         self.frequencies = np.asarray(self.frequencies, dtype=float)
         if self.frequencies.shape != (BAND_BITS + 1, len(self.voltages)):
             raise BenchError(f"band table has shape {self.frequencies.shape}, "
@@ -40,9 +60,12 @@ class BandTable:
             raise BenchError("band table holds a frequency that is not a positive number")
 
     def shifted(self, offset_hz):
-        return BandTable(self.frequencies, self.voltages, self.shift_hz + offset_hz)
+        return BandTable(self.frequencies, self.voltages, self.shift_hz + offset_hz, self.measured)
 
     def coefficients(self, code):
+        if code not in self.measured:
+            raise BenchError(f"band {code} was not measured; this table holds band "
+                             f"{', '.join(str(code) for code in self.measured)}")
         return np.polyfit(self.voltages, self.frequencies[code] + self.shift_hz, 2)
 
     def frequency(self, code, v):
@@ -70,15 +93,23 @@ class PumpTable:
     """Current into vcp with up alone and with dn alone, for every trim, at 0.55, 0.85 and 1.15 V.
 
     The signs are those of the circuit, so a pump whose steering is swapped has a
-    negative up current and a positive dn current.
+    negative up current and a positive dn current. A table measured at some trims only lists
+    them in `measured`, and the rows of the others hold NaN.
     """
 
     up: np.ndarray
     down: np.ndarray
     idle: np.ndarray
     voltages: tuple = PUMP_VOLTAGES
+    measured: tuple = tuple(TRIM_CODES)
+
+    def __post_init__(self):
+        self.measured = tuple(self.measured)
 
     def at(self, trim, v=0.85):
+        if trim not in self.measured:
+            raise BenchError(f"trim {trim} was not measured; this table holds trim "
+                             f"{', '.join(str(code) for code in self.measured)}")
         return (float(np.interp(v, self.voltages, self.up[trim])),
                 float(np.interp(v, self.voltages, self.down[trim])))
 
@@ -105,21 +136,17 @@ class Blocks:
 
 # VCO bands
 
-def measure_bands(corner, workers=2):
-    # every band writes its waveforms under its own name, so two can run side by side
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        rows = list(pool.map(lambda code: band_frequencies(corner, code), range(BAND_BITS + 1)))
-    return BandTable(np.array(rows))
-
-
 def band_frequencies(corner, code):
-    deck = vco_deck(corner, code, BAND_VOLTAGES).replace("wrdata vco_$vc", f"wrdata vco_{code:02d}_$vc")
+    # every band writes its waveforms under its own name, so bands can run side by side
+    deck = vco_deck(corner, code, BAND_VOLTAGES, BAND_STOP_S).replace("wrdata vco_$vc", f"wrdata vco_{code:02d}_$vc")
     corner.run(f"vco_band{code:02d}", deck)
     result = []
     for v in BAND_VOLTAGES:
         waves = corner.waves(f"vco_{code:02d}_{v:.3f}")
         t = waves["time"]
-        keep = t > 6e-9
+        if t[-1] < BAND_STOP_S * 0.999:
+            raise BenchError(f"the band {code} run at {v:.2f} V stopped at {t[-1] * 1e9:.2f} ns")
+        keep = t > BAND_SETTLE_S
         difference = column(waves, "tp")[keep] - column(waves, "tn")[keep]
         result.append(measure.frequency(t[keep], difference, 0.0))
     return result
@@ -127,8 +154,8 @@ def band_frequencies(corner, code):
 
 # pump currents
 
-def pump_deck(corner):
-    """The pump with its bias block, switches held and vcp swept, at every trim.
+def pump_deck(corner, trims=TRIM_CODES):
+    """The pump with its bias block, switches held and vcp swept, at the given trims.
 
     Each sweep starts with gmin stepping, which costs about 1.5 s a sweep. A transient stepping
     through the states was tried and the up current had not settled after 300 ns.
@@ -136,13 +163,13 @@ def pump_deck(corner):
     vdd = corner.vdd
     sweep = f"dc vforce {PUMP_VOLTAGES[0]} {PUMP_VOLTAGES[-1]} {PUMP_VOLTAGES[1] - PUMP_VOLTAGES[0]:.3f}\n"
     steps = [sweep + "wrdata pump_idle i(vforce)\ndestroy all\n"]
-    for trim in TRIM_CODES:
+    for trim in trims:
         steps.append("".join(f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}\n" for bit in range(4)))
         for state, (up, down) in (("up", (1, 0)), ("down", (0, 1))):
             steps.append(f"alter vup dc={vdd * up}\nalter vupb dc={vdd * (1 - up)}\n"
                          f"alter vdn dc={vdd * down}\nalter vdnb dc={vdd * (1 - down)}\n"
                          + sweep + f"wrdata pump_{state}_{trim:02d} i(vforce)\ndestroy all\n")
-    return (corner.preamble("pump currents at every trim, switches held, vcp forced")
+    return (corner.preamble("pump currents by trim, switches held, vcp forced")
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
@@ -165,12 +192,20 @@ def sweep_current(corner, name):
     return current
 
 
-def measure_pump(corner):
-    corner.run("pump_currents", pump_deck(corner))
-    up = np.array([sweep_current(corner, f"pump_up_{trim:02d}") for trim in TRIM_CODES])
-    down = np.array([sweep_current(corner, f"pump_down_{trim:02d}") for trim in TRIM_CODES])
-    idle = np.tile(sweep_current(corner, "pump_idle"), (len(TRIM_CODES), 1))
-    return PumpTable(up, down, idle)
+def measure_pump(corner, trims=TRIM_CODES):
+    """Pump currents at the given trims; the rows of every other trim hold NaN."""
+    trims = tuple(trims)
+    if not trims or any(trim not in TRIM_CODES for trim in trims):
+        raise BenchError(f"trim codes {trims} are not all within 0 to 15")
+    corner.run("pump_currents", pump_deck(corner, trims))
+    up = np.full((len(TRIM_CODES), len(PUMP_VOLTAGES)), np.nan)
+    down = np.full_like(up, np.nan)
+    idle = np.full_like(up, np.nan)
+    for trim in trims:
+        up[trim] = sweep_current(corner, f"pump_up_{trim:02d}")
+        down[trim] = sweep_current(corner, f"pump_down_{trim:02d}")
+        idle[trim] = sweep_current(corner, "pump_idle")
+    return PumpTable(up, down, idle, measured=trims)
 
 
 # PFD and MMD timing
@@ -401,9 +436,14 @@ def fit_lag(seconds, cycles):
     return TuningLag(share=float(-lagging / gain), tau_s=float(tau), residual=error / float(np.max(np.abs(cycles))))
 
 
+def lag_band(bands):
+    """The measured band nearest the target at the preset voltage."""
+    return min(bands.measured, key=lambda code: abs(bands.frequency(code, PRESET_V) - VCO_TARGET_HZ))
+
+
 def measure_lag(corner, bands):
     """The lag at the band and voltage that put the VCO on its target."""
-    code = int(np.argmin([abs(bands.frequency(code, PRESET_V) - VCO_TARGET_HZ) for code in range(BAND_BITS + 1)]))
+    code = lag_band(bands)
     vctrl_v = bands.voltage_for(code, VCO_TARGET_HZ)
     corner.run("vco_lag", lag_deck(corner, code, vctrl_v))
     waves = corner.waves("vco_lag")
@@ -429,9 +469,23 @@ def measure_lag(corner, bands):
     return lag
 
 
-def measure_blocks(corner):
-    bands = measure_bands(corner)
-    pump = measure_pump(corner)
-    clock_s, reset_s, mmd_s = measure_timing(corner)
-    lag = measure_lag(corner, bands)
-    return Blocks(bands, pump, clock_s, reset_s, mmd_s, measure_filter(corner), lag)
+def measure_blocks(corner, band=None, trim=None):
+    """Every block at the corner, the decks side by side.
+
+    With a band code, only that band is measured, and the lag at it; the table then serves that
+    band alone. With a trim code, only that trim's pump currents are measured.
+    """
+    codes = range(BAND_BITS + 1) if band is None else (band,)
+    if band is not None and not 0 <= band <= BAND_BITS:
+        raise BenchError(f"band code {band} is outside 0 to {BAND_BITS}")
+    trims = TRIM_CODES if trim is None else (trim,)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = [pool.submit(band_frequencies, corner, code) for code in codes]
+        pump = pool.submit(measure_pump, corner, trims)
+        rows = [row.result() for row in rows]
+        bands = BandTable(np.array(rows)) if band is None else BandTable.single(band, rows[0])
+        lag = pool.submit(measure_lag, corner, bands)
+        timing = pool.submit(measure_timing, corner)
+        filter_values = pool.submit(measure_filter, corner)
+        clock_s, reset_s, mmd_s = timing.result()
+        return Blocks(bands, pump.result(), clock_s, reset_s, mmd_s, filter_values.result(), lag.result())

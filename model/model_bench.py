@@ -2,6 +2,7 @@
 
 import importlib
 import os
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,6 +14,8 @@ from model.corner import BAND_BITS, PRESET_V, REFERENCE_HZ, TRIM_REFERENCE_HZ_PE
 LOCK_PPM = 20
 LOCK_WINDOW_CYCLES = 20
 LOCK_HOLD_S = 2e-6
+# a lock run whose band still sits at its first probe this long after the start has no search
+LOCK_PROBE_S = 5e-6
 TARGET_OFFSET_STEPS = 0.6
 RBW_HZ = 1e6
 SPAN_HZ = 30e6
@@ -33,7 +36,9 @@ SPREAD_ON_S = 4.5e-6
 REFERENCE_WINDOW_S = (3.0e-6, 4.5e-6)
 TRIANGLE_S = 3200 / REFERENCE_HZ
 SPREAD_START_S = 8.5e-6
-SPREAD_PERIODS = 2
+# One whole triangle period: the worse side at tt read 11.70 dB over two periods (single-bench
+# run of 48acfd6) and 11.706 dB over one.
+SPREAD_PERIODS = 1
 WORKERS = 2
 
 
@@ -180,19 +185,24 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-def lock_runs(corner, blocks, band):
+def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, sides=("above", "below"), prefix="lock"):
     """Lock from reset through sscg_ctrl, with the band table shifted so that the target lies
-    0.6 of a band step above or below the preset frequency of the nominal band."""
+    0.6 of a band step above or below the preset frequency of the nominal band.
+
+    simulator picks the control logic's Verilator library or its Icarus image. With
+    stop_at_lock a run ends when sscg_ctrl flags lock; one whose lock time cannot be read
+    from that record runs again for the whole LOCK_RUN_S. Each run is named prefix_side.
+    """
     step = blocks.bands.step(band)
     preset_hz = float(blocks.bands.frequency(band, PRESET_V))
     jobs, setups = [], {}
-    for side, sign in (("above", 1), ("below", -1)):
+    for side, sign in ((side, {"above": 1, "below": -1}[side]) for side in sides):
         shift = VCO_TARGET_HZ - sign * TARGET_OFFSET_STEPS * step - preset_hz
         setup = deck.Setup(band=band, trim=0, preset_v=PRESET_V, restart_s=RESET_RELEASE_S,
                            pfd_release_s=0, preset_release_s=0, first_reference_s=5e-9, stop_s=LOCK_RUN_S,
-                           shift_hz=shift, control=True)
+                           shift_hz=shift, control=True, control_simulator=simulator, stop_at_lock=stop_at_lock)
         setups[side] = setup
-        jobs.append(lambda setup=setup, side=side: deck.run(corner, blocks, setup, f"lock_{side}"))
+        jobs.append(lambda setup=setup, side=side: lock_run(corner, blocks, setup, f"{prefix}_{side}"))
     results = dict(zip(setups, in_parallel(jobs)))
     times, details = {}, {}
     for side, run in results.items():
@@ -207,8 +217,42 @@ def lock_runs(corner, blocks, band):
         details[side] = {"shift_hz": setup.shift_hz, "lock_flag_us": first_high(run, "lock"),
                          "band": chosen, "offset_steps": offset,
                          "cal_fail": bool(np.any(run.get("calfail", np.zeros(1)) > 0.5)),
-                         "vctrl_end": float(run["vctrl"][-1]), "railed_at_s": run.get("railed_at_s")}
+                         "vctrl_end": float(run["vctrl"][-1]), "railed_at_s": run.get("railed_at_s"),
+                         "band_code_end": int(round(float(run["bandcode"][-1]))),
+                         "trim_code_end": int(round(float(run["trimcode"][-1]))) if "trimcode" in run else None}
+        ended = "at the lock flag" if run.get("flagged_at_s") is not None else "at a rail" if run.get(
+            "railed_at_s") is not None else "at its full length"
+        print(f"lock {side}: {simulator} logic, band code {details[side]['band_code_end']} and trim code "
+              f"{details[side]['trim_code_end']} at the end, "
+              f"run ended {ended} at {run['time'][-1] * 1e6:.3f} us", file=sys.stderr)
     return times, details
+
+
+def lock_run(corner, blocks, setup, label):
+    """One lock run; a run stopped at the lock flag before lock_time can read it goes again in full."""
+    run = deck.run(corner, blocks, setup, label)
+    if not left_first_probe(run["time"], run["bandcode"], setup.restart_s):
+        raise BenchError(f"the {label} run's band stayed at its first probe, code "
+                         f"{probe_code(run['time'], run['bandcode'], setup.restart_s)}, for "
+                         f"{LOCK_PROBE_S * 1e6:.1f} us: the control logic did not search")
+    if run.get("flagged_at_s") is None:
+        return run
+    ends, errors = frequency_errors(run["time"], run["phase"], setup.first_reference_s, setup.restart_s)
+    if lock_time(ends, errors, setup.restart_s) is not None:
+        return run
+    print(f"{label}: lock flag at {run['flagged_at_s'] * 1e6:.3f} us before the lock held {LOCK_HOLD_S * 1e6:.1f} us,"
+          f" run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
+    return deck.run(corner, blocks, deck.Setup(**{**vars(setup), "stop_at_lock": False}), label)
+
+
+def probe_code(t, code, start_s):
+    """The band code half a microsecond after the reset release, before any count ends."""
+    return int(round(float(np.interp(start_s + 0.5e-6, t, code))))
+
+
+def left_first_probe(t, code, start_s):
+    within = (t > start_s + 0.5e-6) & (t <= LOCK_PROBE_S)
+    return bool(np.any(np.abs(code[within] - probe_code(t, code, start_s)) > 0.5))
 
 
 def first_high(run, name):
@@ -279,6 +323,9 @@ def main(argv):
         began = children_cpu()
         blocks = fit.measure_blocks(corner)
         cpu["measurements"] = children_cpu() - began
+        # kept for a later lock run on the same blocks (model.lock_compare)
+        with open(corner.folder / "blocks.pickle", "wb") as stream:
+            pickle.dump({"corner": corner.name, "vdd": corner.vdd, "blocks": blocks}, stream)
         bands = blocks.bands
         band = search_band(bands, VCO_TARGET_HZ)
         trim = trim_for(bands, band)
@@ -291,6 +338,7 @@ def main(argv):
         print(f"pump_down_ua = {down * 1e6:.2f}")
         print(f"pfd_reset_ps = {blocks.pfd_reset_s * 1e12:.1f}")
         print(f"mmd_delay_ps = {blocks.mmd_delay_s * 1e12:.1f}")
+        print(f"vco lag: share {blocks.lag.share:.4f}, tau {blocks.lag.tau_s * 1e9:.2f} ns", file=sys.stderr)
         for name, value in blocks.filter.items():
             scale, unit = (1e-3, "kohm") if name.startswith("r") else (1e12, "pf")
             print(f"filter_{name}_{unit} = {value * scale:.4g}")

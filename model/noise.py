@@ -1,6 +1,7 @@
 """Jitter budget of the loop at one corner, spread off."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -54,6 +55,8 @@ PHASE_BUFFERS = (("ck0", "ip", "in", "50f", "17f"), ("ck90", "qp", "qn", "50f", 
                  ("ck180", "in", "ip", "50f", None), ("ck270", "qn", "qp", "50f", None))
 VCO_BIAS_A = 100e-6
 PUMP_UNIT_A = 200e-6
+PULSE_STOP_S = 24e-9
+WORKERS = 2
 
 
 # closed forms
@@ -204,21 +207,38 @@ def _pulses(times, charge=KICK_CHARGE_C):
     return " ".join(points)
 
 
+def side_by_side(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def kick_runs(corner, vctrl, band):
+    """The VCO without kicks, with kicks on the tank and with kicks on the tail.
+
+    The tank and tail kicks start at the same time in runs of their own, so the run without
+    kicks is only as long as the tank's.
+    """
     tank = kick_times(KICKS_TANK, FIRST_KICK_S)
-    tail = kick_times(KICKS_TAIL, tank[-1] + KICK_SPACING_S + 0.1e-9)
-    stop = tail[-1] + KICK_SPACING_S + 0.2e-9
-    control = (".control\n"
-               f"tran {STEP_S} {stop:.4e} 0 {STEP_S}\n"
-               "wrdata {name}.txt v(tp) v(tn) v(xvco.tail) v(xvco.tailg)\n"
-               ".endc\n.end\n")
-    kicks = (f"ikicktank 0 tp pwl({_pulses(tank)})\n"
-             f"ikicktail 0 xvco.tail pwl({_pulses(tail)})\n")
-    corner.run("noise_isf_reference", _vco_deck(corner, "VCO without kicks", vctrl, band)
-               + control.replace("{name}", "noise_isf_reference"))
-    corner.run("noise_isf_kicked", _vco_deck(corner, "VCO with charge kicks", vctrl, band, kicks)
-               + control.replace("{name}", "noise_isf_kicked"))
-    return (corner.waves("noise_isf_reference.txt"), corner.waves("noise_isf_kicked.txt"), tank, tail)
+    tail = kick_times(KICKS_TAIL, FIRST_KICK_S)
+    runs = {"noise_isf_reference": ("VCO without kicks", "", max(tank[-1], tail[-1])),
+            "noise_isf_tank": ("VCO with charge kicks on the tank", f"ikicktank 0 tp pwl({_pulses(tank)})\n",
+                               tank[-1]),
+            "noise_isf_tail": ("VCO with charge kicks on the tail",
+                               f"ikicktail 0 xvco.tail pwl({_pulses(tail)})\n", tail[-1])}
+
+    def run(name):
+        title, kicks, last = runs[name]
+        stop = last + KICK_SPACING_S + 0.2e-9
+        corner.run(name, _vco_deck(corner, title, vctrl, band, kicks)
+                   + ".control\n"
+                   f"tran {STEP_S} {stop:.4e} 0 {STEP_S}\n"
+                   f"wrdata {name}.txt v(tp) v(tn) v(xvco.tail) v(xvco.tailg)\n"
+                   ".endc\n.end\n")
+        return corner.waves(f"{name}.txt")
+
+    reference, tank_waves, tail_waves = side_by_side([lambda name=name: run(name) for name in runs])
+    return reference, tank_waves, tail_waves, tank, tail
 
 
 def _differential_crossings(waves):
@@ -232,13 +252,14 @@ def _differential_crossings(waves):
     return rises, both[np.searchsorted(both, rises[0]):]
 
 
-def sensitivities(reference_waves, kicked_waves, tank, tail):
+def sensitivities(reference_waves, tank_waves, tail_waves, tank, tail):
     _, reference = _differential_crossings(reference_waves)
-    _, kicked = _differential_crossings(kicked_waves)
-    count = min(reference.size, kicked.size)
-    phases, steps = impulse_sensitivity(reference[:count], kicked[:count], np.concatenate([tank, tail]),
-                                        KICK_CHARGE_C)
-    return (phases[:tank.size], steps[:tank.size]), (phases[tank.size:], steps[tank.size:])
+    result = []
+    for waves, kicks in ((tank_waves, tank), (tail_waves, tail)):
+        _, kicked = _differential_crossings(waves)
+        count = min(reference.size, kicked.size)
+        result.append(impulse_sensitivity(reference[:count], kicked[:count], kicks, KICK_CHARGE_C))
+    return tuple(result)
 
 
 def frozen_points(waves):
@@ -398,20 +419,25 @@ def divider_jitter_s(corner, drive):
 
     Kicks on ip and qp give the delay of the rising and falling edges of ck0 that follow. By the
     divider's symmetry a falling edge's delay for a kick on ip is a rising edge's delay for the same
-    kick on in (and qp for qn), so summing both kinds of edge counts all four latch outputs.
+    kick on in (and qp for qn), so summing both kinds of edge counts all four latch outputs. The
+    kicks on ip and on qp go at the same instants in runs of their own.
     """
     period = 2 / drive[2]
     first = kick_times(DIVIDER_KICKS, 3e-9, period, DIVIDER_SPACING_S)
-    second = kick_times(DIVIDER_KICKS, first[-1] + DIVIDER_SPACING_S, period, DIVIDER_SPACING_S)
-    stop = second[-1] + DIVIDER_SPACING_S + 0.2e-9
-    kicks = (f"ikickip 0 ip pwl({_pulses(first, DIVIDER_KICK_C)})\n"
-             f"ikickqp 0 qp pwl({_pulses(second, DIVIDER_KICK_C)})\n")
+    second = first
+    stop = first[-1] + DIVIDER_SPACING_S + 0.2e-9
     inner = latch_nodes(corner.netlist)
     probes = "v(ck0) v(ip) v(in) v(qp) v(qn) " + " ".join(f"v({node})" for node in inner.values())
-    for name, extra in (("noise_divider_reference", ""), ("noise_divider_kicked", kicks)):
-        corner.run(name, divider_deck(corner, "divider " + name.split("_")[-1], drive, extra)
+    runs = {"noise_divider_reference": "",
+            "noise_divider_ip": f"ikickip 0 ip pwl({_pulses(first, DIVIDER_KICK_C)})\n",
+            "noise_divider_qp": f"ikickqp 0 qp pwl({_pulses(second, DIVIDER_KICK_C)})\n"}
+
+    def run(name):
+        corner.run(name, divider_deck(corner, "divider " + name.split("_")[-1], drive, runs[name])
                    + f".control\ntran {STEP_S} {stop:.4e} 0 {STEP_S}\nwrdata {name}.txt {probes}\n.endc\n.end\n")
-    reference, kicked = corner.waves("noise_divider_reference.txt"), corner.waves("noise_divider_kicked.txt")
+        return corner.waves(f"{name}.txt")
+
+    reference, kicked_ip, kicked_qp = side_by_side([lambda name=name: run(name) for name in runs])
 
     def edges(waves):
         t, level = waves["time"], column(waves, "ck0")
@@ -419,10 +445,14 @@ def divider_jitter_s(corner, drive):
                                        measure.crossings(t, level, corner.vdd / 2, "fall")]))
         return both[both > 2e-9]
 
-    reference_edges, kicked_edges = edges(reference), edges(kicked)
-    count = min(reference_edges.size, kicked_edges.size)
-    delays = edge_sensitivity(reference_edges[:count], kicked_edges[:count], np.concatenate([first, second]),
-                              DIVIDER_KICK_C, DIVIDER_EDGES)
+    reference_edges = edges(reference)
+    rows = []
+    for kicked, kicks in ((kicked_ip, first), (kicked_qp, second)):
+        kicked_edges = edges(kicked)
+        count = min(reference_edges.size, kicked_edges.size)
+        rows.append(edge_sensitivity(reference_edges[:count], kicked_edges[:count], kicks, DIVIDER_KICK_C,
+                                     DIVIDER_EDGES))
+    delays = np.vstack(rows)
 
     # devices on each kicked node, held at the kick's instant
     t = reference["time"]
@@ -519,7 +549,7 @@ def pulse_deck(corner, vctrl, trim):
             + "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
             f"vhold vcp 0 {vctrl:.4f}\n"
             ".control\n"
-            "tran 2p 32n 0 2p\n"
+            f"tran 2p {PULSE_STOP_S:.4e} 0 2p\n"
             "wrdata noise_pulse.txt v(up) v(dn)\n"
             ".endc\n.end\n")
 
@@ -597,8 +627,8 @@ def jitter_budget(corner, loop_values, vctrl, band, trim=None):
     vco = {}
 
     # impulse sensitivities
-    reference_waves, kicked_waves, tank_kicks, tail_kicks = kick_runs(corner, vctrl, band)
-    (tank_phase, tank_isf), (tail_phase, tail_isf) = sensitivities(reference_waves, kicked_waves,
+    reference_waves, tank_waves, tail_waves, tank_kicks, tail_kicks = kick_runs(corner, vctrl, band)
+    (tank_phase, tank_isf), (tail_phase, tail_isf) = sensitivities(reference_waves, tank_waves, tail_waves,
                                                                    tank_kicks, tail_kicks)
     phases, nodes = frozen_points(reference_waves)
     h_tank = periodic(tank_phase, tank_isf, phases)

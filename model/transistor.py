@@ -119,7 +119,9 @@ def transistor_deck(corner, tuning, vlock, trim, timing, label, mash=False):
     controls = mmd_controls(corner, mash).replace("{release}", f"{release + 1e-9}").replace(
         "{release_end}", f"{release + 1.04e-9}")
     return (corner.preamble(f"whole loop on transistors, {label}")
-            + f"venable en 0 {vdd}\n"
+            + "* KLU takes about a tenth off these runs; the decks hold no .noise, which it breaks\n"
+            ".option klu\n"
+            f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
             "xcoil tp tn vdd coil\n"
@@ -197,10 +199,16 @@ def mmd_ratio(levels, vdd):
     return 16 + 8 * p3 + 4 * p2 + 2 * p1 + p0
 
 
+# Time kept after the eleventh reference edge. The integer run's last read edge is the divided
+# one, a planted lag behind it; in the MASH run the ratios move that edge by nearly 2 ns (1.8 ns at tt).
+INTEGER_TAIL_S = 0.5e-9
+MASH_TAIL_S = 2e-9
+
+
 def cycle_run(corner, tuning, vlock, trim, first_divided, lag, label, mash=False):
     """Ten reference cycles from lock, the first reference edge `lag` ahead of the divided edge."""
     first_reference = first_divided - lag
-    stop = first_reference + 10.2 / REFERENCE_HZ
+    stop = first_reference + 10 / REFERENCE_HZ + (MASH_TAIL_S if mash else max(lag, 0.0) + INTEGER_TAIL_S)
     timing = (MMD_RELEASE_S, stop, first_reference - 20e-12, first_reference - 3e-9)
     corner.run(label, transistor_deck(corner, tuning, vlock, trim, timing, label, mash))
     waves = corner.waves(f"{label}.txt")
@@ -237,16 +245,20 @@ def correction(corner, waves, references):
     return after - before, drift
 
 
-def ten_cycles(corner, tuning):
+def lock_start(corner, tuning):
+    """The free run, and the preset corrected for the fit error it shows."""
     vlock = tuning.voltage_for(VCO_TARGET_HZ)
     trim = pump_trim(tuning)
     first_divided, f_free = free_run(corner, tuning, vlock, trim)
+    return {"trim": trim, "first_divided_s": first_divided, "free_run_hz": f_free,
+            "fit_error_hz": f_free - tuning.frequency(vlock)}
 
-    # correct the preset for the fit error seen in the free run
-    fit_error = f_free - tuning.frequency(vlock)
+
+def integer_cycles(corner, tuning, start):
+    trim, fit_error = start["trim"], start["fit_error_hz"]
     vlock = tuning.voltage_for(VCO_TARGET_HZ - fit_error)
     waves, references, dividers, counts, ratios = cycle_run(
-        corner, tuning, vlock, trim, first_divided, PLANTED_LAG_S, "ten_cycles")
+        corner, tuning, vlock, trim, start["first_divided_s"], PLANTED_LAG_S, "ten_cycles")
     step, drift = correction(corner, waves, references)
     planted = float(dividers[0] - references[0])
     t = waves["time"]
@@ -254,7 +266,7 @@ def ten_cycles(corner, tuning):
     response = compare.responses(t, column(waves, "vctrl"), column(waves, "vcp"), references, vco,
                                  np.arange(vco.size), VCO_TARGET_HZ)
     simulated_us = float(waves["time"][-1]) * 1e6
-    result = {
+    return {
         "trim": trim,
         "count_errors_integer": int(np.count_nonzero(counts != ratios)),
         "correction_sign": measure.correction_sign(step - drift, planted),
@@ -262,7 +274,7 @@ def ten_cycles(corner, tuning):
         "vctrl_step_mv": step * 1e3,
         "vcp_drift_mv": drift * 1e3,
         "lock_vctrl_v": vlock,
-        "free_run_vco_ghz": f_free / 1e9,
+        "free_run_vco_ghz": start["free_run_hz"] / 1e9,
         "transistor_cpu_s_per_us": corner.cpu["ten_cycles"] / simulated_us,
         "counts_integer": counts,
         "references": references,
@@ -270,14 +282,20 @@ def ten_cycles(corner, tuning):
         "response": response,
     }
 
-    # MASH at the bottom of the spread, same band
+
+def mash_cycles(corner, tuning, start):
+    """MASH at the bottom of the spread, same band."""
     bottom = VCO_TARGET_HZ * (15 + SPREAD_BOTTOM_FRACTION / 32768) / MMD_RATIO
-    vbottom = tuning.voltage_for(bottom - fit_error)
+    vbottom = tuning.voltage_for(bottom - start["fit_error_hz"])
     if not 0.45 <= vbottom <= 1.25:
         raise BenchError(f"band {tuning.code} reaches the bottom of the spread only at {vbottom:.3f} V")
-    _, _, _, counts, ratios = cycle_run(corner, tuning, vbottom, trim, first_divided, 0.0, "mash_cycles", mash=True)
-    result["count_errors_mash"] = int(np.count_nonzero(counts != ratios))
-    result["counts_mash"] = counts
-    result["ratios_mash"] = ratios
+    _, _, _, counts, ratios = cycle_run(corner, tuning, vbottom, start["trim"], start["first_divided_s"], 0.0,
+                                        "mash_cycles", mash=True)
+    return {"count_errors_mash": int(np.count_nonzero(counts != ratios)), "counts_mash": counts,
+            "ratios_mash": ratios}
+
+
+def merge_cycles(integer, mash):
+    result = dict(integer, **mash)
     result["count_errors"] = result["count_errors_integer"] + result["count_errors_mash"]
     return result

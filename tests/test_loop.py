@@ -163,3 +163,74 @@ def test_transistor_deck_clocks_the_mmd_from_the_ck0_tap(tmp_path):
     for name in ("xphase90", "xphase180", "xphase270"):
         tap = buffers[name][3]
         assert sum(tap in fields[1:] for fields in lines) == 1
+
+
+# Runs side by side
+
+BUSY = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
+
+
+def quiet_corner(tmp_path):
+    return corner.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, tmp_path)
+
+
+def busy(place, name, seconds):
+    script = place.folder / f"{name}.py"
+    script.write_text(BUSY.format(seconds=seconds))
+    return place.execute(name, ["python3", script.name], place.folder / f"{name}.log", place.folder)
+
+
+def test_each_run_counts_only_its_own_cpu(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    place = quiet_corner(tmp_path)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        codes = list(pool.map(lambda name: busy(place.for_part("both"), name, 0.4), ("first", "second")))
+    assert codes == [0, 0]
+    for name in ("first", "second"):
+        assert 0.35 < place.cpu[name] < 0.7
+    assert place.parts["both"] == pytest.approx(place.cpu["first"] + place.cpu["second"])
+
+
+def test_runs_wait_for_a_free_slot(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    place = quiet_corner(tmp_path)
+    place.slots = __import__("threading").Semaphore(1)
+    script = tmp_path / "nap.py"
+    script.write_text("import time\nprint(time.time())\ntime.sleep(0.3)\nprint(time.time())\n")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        list(pool.map(lambda name: place.execute(name, ["python3", script.name], tmp_path / f"{name}.log", tmp_path),
+                      ("a", "b", "c")))
+    spans = sorted(tuple(map(float, (tmp_path / f"{name}.log").read_text().split())) for name in ("a", "b", "c"))
+    assert all(later[0] >= earlier[1] for earlier, later in zip(spans, spans[1:]))
+
+
+def test_each_run_reports_its_start_and_end(tmp_path, capsys):
+    place = quiet_corner(tmp_path)
+    busy(place, "short", 0.05)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0] == "[tt] short started"
+    assert lines[1].startswith("[tt] short ended, ") and lines[1].endswith(" s of CPU")
+
+
+def test_a_part_shares_the_corner_records(tmp_path):
+    place = quiet_corner(tmp_path)
+    view = place.for_part("settling")
+    assert view.cpu is place.cpu and view.parts is place.parts and view.slots is place.slots
+    assert place.part is None
+
+
+def test_integer_run_stops_after_its_last_divided_edge(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_run(self, name, text):
+        decks[name] = text
+        raise corner.BenchError("stop here")
+
+    monkeypatch.setattr(corner.Corner, "run", fake_run)
+    place = quiet_corner(tmp_path)
+    with pytest.raises(corner.BenchError):
+        transistor.cycle_run(place, tuning_line(), 0.85, 6, 22e-9, 100e-12, "ten_cycles")
+    stop = float(next(line.split()[2] for line in decks["ten_cycles"].splitlines() if line.startswith("tran ")))
+    assert stop == pytest.approx(22e-9 - 100e-12 + 100e-9 + 100e-12 + transistor.INTEGER_TAIL_S)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model import deck, fit
-from model.corner import BenchError
+from model.blocks import vco_deck
+from model.corner import BenchError, Corner
 from model.model_bench import (COUNT_HZ, SPREAD_BOTTOM_HZ, SPREAD_TOP_HZ, analyser_reading, frequency_errors,
                                lock_time, search_band, trim_for, worst_alignments)
 
@@ -119,6 +120,60 @@ def test_band_table_refuses_garbled_input():
     table[3, 1] = np.nan
     with pytest.raises(BenchError):
         fit.BandTable(table)
+
+
+def test_single_band_table_serves_its_band_alone():
+    row = synthetic_bands().frequencies[8]
+    bands = fit.BandTable.single(8, row)
+    assert bands.measured == (8,)
+    assert np.all(bands.frequencies == row)
+    assert bands.frequency(8, 0.85) == pytest.approx(row[1], rel=1e-12)
+    assert bands.shifted(5e6).frequency(8, 0.85) == pytest.approx(row[1] + 5e6)
+    for asked in (lambda: bands.frequency(7, 0.85), lambda: bands.step(8), lambda: bands.shifted(1e6).gain(9, 0.85)):
+        with pytest.raises(BenchError, match="not measured"):
+            asked()
+    with pytest.raises(BenchError):
+        fit.BandTable.single(17, row)
+
+
+def test_nearest_measured_band_carries_the_lag():
+    bands = synthetic_bands()
+    assert fit.lag_band(bands) == 8
+    assert fit.lag_band(fit.BandTable.single(11, bands.frequencies[11])) == 11
+
+
+def test_pump_table_of_one_trim_refuses_the_others():
+    up = np.full((16, 3), np.nan)
+    up[5] = 250e-6
+    pump = fit.PumpTable(-up, up, np.zeros_like(up), measured=(5,))
+    assert pump.at(5) == pytest.approx((-250e-6, 250e-6))
+    with pytest.raises(BenchError, match="not measured"):
+        pump.at(4)
+    assert "v(upa)*(-2.5" in deck.pump_expression(fit.Blocks(synthetic_bands(), pump, 0, 0, 0), 5)
+
+
+def corner_in(folder):
+    return Corner(name="tt", vdd=1.8, header=folder / "h", netlist=folder / "n", folder=folder, root=folder)
+
+
+def test_pump_deck_holds_the_given_trims(tmp_path):
+    text = fit.pump_deck(corner_in(tmp_path), (5,))
+    assert "wrdata pump_up_05 " in text and "wrdata pump_down_05 " in text and "wrdata pump_idle " in text
+    assert "pump_up_04" not in text
+    assert fit.pump_deck(corner_in(tmp_path)).count("wrdata pump_up_") == 16
+
+
+def test_band_runs_stop_at_their_record(tmp_path):
+    text = vco_deck(corner_in(tmp_path), 8, fit.BAND_VOLTAGES, fit.BAND_STOP_S)
+    assert f"tran 4p {fit.BAND_STOP_S:.4e} 0 4p" in text
+    assert fit.BAND_SETTLE_S < fit.BAND_STOP_S
+
+
+def test_blocks_refuse_a_band_outside_the_table(tmp_path):
+    with pytest.raises(BenchError):
+        fit.measure_blocks(corner_in(tmp_path), band=17)
+    with pytest.raises(BenchError):
+        fit.measure_pump(corner_in(tmp_path), (16,))
 
 
 def test_search_and_trim():

@@ -179,3 +179,33 @@ def test_edge_delays_from_synthetic_kicks():
     assert delays == pytest.approx(np.tile(np.append(response, 0), (2, 1)), rel=1e-6, abs=1e6)
     with pytest.raises(BenchError):
         noise.edge_sensitivity(reference, kicked, np.array([reference[-2]]), 1e-15, 4)
+
+
+# kick runs
+
+def tran_stop(deck_text):
+    line = next(line for line in deck_text.splitlines() if line.startswith("tran "))
+    return float(line.split()[2])
+
+
+def test_tank_and_tail_kicks_run_apart(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path)
+    decks = {}
+    monkeypatch.setattr(corner, "run", lambda name, text: decks.setdefault(name, text) and "")
+    monkeypatch.setattr(corner, "waves", lambda name: {"time": np.zeros(1), "name": name})
+    reference, tank_waves, tail_waves, tank, tail = noise.kick_runs(corner, 0.85, 8)
+    assert [waves["name"] for waves in (reference, tank_waves, tail_waves)] == [
+        "noise_isf_reference.txt", "noise_isf_tank.txt", "noise_isf_tail.txt"]
+    assert "ikick" not in decks["noise_isf_reference"]
+    assert "ikicktank" in decks["noise_isf_tank"] and "ikicktail" not in decks["noise_isf_tank"]
+    assert "ikicktail" in decks["noise_isf_tail"] and "ikicktank" not in decks["noise_isf_tail"]
+    assert tank[0] == tail[0] == noise.FIRST_KICK_S
+    assert tran_stop(decks["noise_isf_reference"]) == tran_stop(decks["noise_isf_tank"])
+    assert tran_stop(decks["noise_isf_tank"]) == pytest.approx(tank[-1] + noise.KICK_SPACING_S + 0.2e-9, rel=1e-4)
+    assert tran_stop(decks["noise_isf_tail"]) < tran_stop(decks["noise_isf_tank"])
+
+
+def test_pulse_run_holds_two_whole_cycles_after_the_first(tmp_path):
+    text = noise.pulse_deck(corner_in(tmp_path), 0.85, 3)
+    # reference and divided edges at 2, 12 and 22 ns; the pulses at 12 and 22 ns are read
+    assert 22.5e-9 < tran_stop(text) < 32e-9

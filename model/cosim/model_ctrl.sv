@@ -3,7 +3,8 @@
 //
 // The MMD is the one of model_logic. The counter counts rising edges of the 1.6 GHz clock
 // while the gate is high and clears to zero. The register port is idle, so the IP runs from
-// its reset values. Pins, MSB first:
+// its reset values. The same source builds the Icarus image and the Verilator library.
+// Pins, MSB first:
 // in_bits = [ck clk_ref rst_n],
 // out_bits = [div pfd_rst pre_en pre_sel[1:0] trim[3:0] band[15:0] lock cal_fail no_clock].
 
@@ -17,6 +18,19 @@ module model_ctrl (
   wire        ck      = in_bits[2];
   wire        clk_ref = in_bits[1];
   wire        rst_n   = in_bits[0];
+
+  // Reset of the IP
+  // The inputs start at 0 in a Verilator library and at x in Icarus, so rst_n falls only
+  // under Icarus, and the register block, clocked by the idle sck, never leaves its
+  // power-up state without a falling edge. The IP's reset therefore stays high until the
+  // first reference edge, falls there while rst_n is low, and follows rst_n from then on.
+  // The divided-clock domain's reset starts low under Verilator and takes effect only on
+  // the next divided edge, so the outputs other than div stay at 0, as d_cosim starts
+  // them, until that edge. A deck releases rst_n after it, a reference period and a
+  // divided period from the start.
+  reg         started;
+  reg         ready;
+  wire        ip_rst_n = !started || rst_n;
 
   wire [3:0]  p;
   wire        bypass;
@@ -38,11 +52,16 @@ module model_ctrl (
 
   // the chain runs from power-up, at the start of a cycle of 16
   initial begin
+    started   = 1'b0;
+    ready     = 1'b0;
     remaining = 5'd15;
     half      = 5'd8;
     div       = 1'b0;
     count     = 14'd0;
   end
+
+  always @(posedge clk_ref) started <= 1'b1;
+  always @(posedge div) ready <= started;
 
   wire [4:0] ratio = bypass ? 5'd8 + {2'b0, p[2:0]} : 5'd16 + {1'b0, p};
 
@@ -67,7 +86,7 @@ module model_ctrl (
   end
 
   sscg_ctrl u_ctrl (
-    .rst_ni        (rst_n),
+    .rst_ni        (ip_rst_n),
     .clk_ref_i     (clk_ref),
     .clk_div_i     (div),
     .sck_i         (1'b0),
@@ -92,6 +111,6 @@ module model_ctrl (
     .cal_fail_o    (cal_fail)
   );
 
-  assign out_bits = {div, pfd_rst, pre_en, pre_sel, trim, band, lock, cal_fail, no_clock};
+  assign out_bits = {div, ready ? {pfd_rst, pre_en, pre_sel, trim, band, lock, cal_fail, no_clock} : 27'd0};
 
 endmodule
