@@ -32,10 +32,14 @@ vs1 sel1 0 pwl(0 {vdd} 0.6u {vdd} 0.6001u 0 1.1u 0 1.1001u {vdd})
 vs0 sel0 0 dc 0
 vpe pre_en 0 pwl(0 {vdd} 0.6u {vdd} 0.6001u 0 0.7u 0 0.7001u {vdd} 1.1u {vdd} 1.1001u 0 1.2u 0 1.2001u {vdd})
 
+* KLU, for speed
+.option klu
+
 .control
 set num_threads=1
-* A 20 ps step stops at the 13th ref edge with "timestep too small", so 25 ps is used.
-tran 25p 1.5u
+* The step is left to the truncation error below 0.5 ns; the ref edges are breakpoints.
+* A fixed 20 ps step stopped at the 13th ref edge with "timestep too small".
+tran 25p 1.5u 0 0.5n
 meas tran vc055 find v(vctrl) at=1.0u
 meas tran vp055 find v(vcp) at=1.0u
 meas tran vz055 find v(vzero) at=1.0u

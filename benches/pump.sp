@@ -33,6 +33,9 @@ vcpz vcpz 0 dc 0.85
 xsw up upb dn dnb 0 0 0 0 ibiass vcps vdd vdd 0 pump
 xswz upz upbz dnz dnbz 0 0 0 0 ibiasz vcpz vdd vdd 0 pump
 
+* KLU, for speed
+.option klu
+
 .control
 set num_threads=1
 op

@@ -36,6 +36,9 @@ cck270 ck270 0 50f
 * MMD clock load on the ck0 tap (first 2/3 cell's clock gates and route)
 cmmdclock tap0 0 17f
 
+* KLU, for speed
+.option klu
+
 .control
 set num_threads=1
 

@@ -45,6 +45,8 @@ vband13 band13 0 {code > 13 ? vdd : 0}
 vband14 band14 0 {code > 14 ? vdd : 0}
 vband15 band15 0 {code > 15 ? vdd : 0}
 
+.option klu
+
 .control
 set num_threads=1
 save tp tn vdd#branch vctrl ibias xvco.tail xvco.tailg xvco.gph xvco.gpl xvco.gnh xvco.gnl
@@ -67,30 +69,33 @@ let dev_vgd_max_v = 0
 let dev_vds_max_v = 0
 let idx = 0
 
-* Each point starts from the operating point and is measured over 20 cycles from 5 ns,
-* after the amplitude has settled. A failed measure leaves 0 in the table.
+* Each point starts from the operating point and is measured over 10 cycles from 5 ns,
+* after the amplitude has settled. Counting ten cycles in place of twenty left fmin, fmax, the
+* least overlap and the spread overlap at tt where the whole run of a533d19 put them
+* (2.909 and 3.482 GHz, 112 %, 29.2 MHz).
+* A failed measure leaves 0 in the table.
 foreach c 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16
   foreach v 045 055 085 115 125
     alterparam code = $c
     alterparam vctrl_cv = $v
     reset
-    tran 6p 13n 0 6p
+    tran 6p 9.2n 0 6p
     set run = $curplot
     let vd = v(tp) - v(tn)
     let t1 = 0
     let t2 = 0
     meas tran t1 when vd=0 rise=1 td=5n
-    meas tran t2 when vd=0 rise=21 td=5n
+    meas tran t2 when vd=0 rise=11 td=5n
     let fghz = 0
     if t2 > t1
-      let fghz = 20 / (t2 - t1) / 1e9
+      let fghz = 10 / (t2 - t1) / 1e9
     end
     let vmax = 0
     let vmin = 0
     let idd = 0
-    meas tran vmax max v(tp) from=5n to=13n
-    meas tran vmin min v(tp) from=5n to=13n
-    meas tran idd avg i(vdd) from=5n to=13n
+    meas tran vmax max v(tp) from=5n to=9.2n
+    meas tran vmin min v(tp) from=5n to=9.2n
+    meas tran idd avg i(vdd) from=5n to=9.2n
     let swing = (vmax - vmin) / 2
 
     * largest device voltages after start-up
