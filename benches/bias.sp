@@ -101,5 +101,7 @@ let i_cp_off_ua = icp_off*1e6
 echo "i_vco_off_ua = $&i_vco_off_ua"
 echo "i_cp_off_ua = $&i_cp_off_ua"
 echo "v_cml_off_v = $&vcml_off"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -74,6 +74,8 @@ echo "count_read = $&count_read"
 echo "count_errors = $&count_errors"
 echo "hold_us = $&hold_us"
 echo "power_uw = $&power_uw"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 
 .end

@@ -385,7 +385,7 @@ echo "phase_ns = $&length_ns"
 echo "probes = $probes"
 echo "tune_probes = $tune_probes"
 
-* CPU seconds of this ngspice process, user and system, from its /proc entry
-shell python3 -c "import os;f=lambda p:int(open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split()[1]);c=lambda p:open('/proc/%d/comm'%p).read().strip();a=os.getppid();p=a if c(a)=='ngspice' else f(a);t=open('/proc/%d/stat'%p).read().rsplit(')',1)[1].split();print('cpu_s %s %.1f'%(chr(61),(int(t[11])+int(t[12]))/os.sysconf('SC_CLK_TCK')) if c(p)=='ngspice' else 'Error: no ngspice process above the shell')"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -24,5 +24,7 @@ let pole_mhz = pole_hz/1e6
 echo "z_100mhz_ohm = $&z_100mhz_ohm"
 echo "z_1mhz_ohm = $&z_1mhz_ohm"
 echo "pole_mhz = $&pole_mhz"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -73,5 +73,7 @@ linearize v(ck) v(div) v(restart) vsupply
 set wr_singlescale
 set wr_vecnames
 wrdata mmd_waves.txt v(ck) v(div) v(restart) vsupply
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -66,5 +66,7 @@ echo "preset_vcp_err_115_mv = $&preset_vcp_err_115_mv"
 echo "preset_vzero_err_115_mv = $&preset_vzero_err_115_mv"
 echo "preset_settle_055_mv = $&preset_settle_055_mv"
 echo "preset_settle_115_mv = $&preset_settle_115_mv"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -123,5 +123,7 @@ let charge_fc = qs*1e15
 let charge_zero_fc = qz*1e15
 echo "charge_fc = $&charge_fc"
 echo "charge_zero_fc = $&charge_zero_fc"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -57,5 +57,7 @@ let vsupply = v(vdd_buf)
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(ck0) v(ck90) v(ck180) v(ck270) vsupply
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -261,5 +261,7 @@ echo "idd_ma = $&idd_ma"
 echo "dev_vgs_max_v = $&dev_vgs_max_v"
 echo "dev_vgd_max_v = $&dev_vgd_max_v"
 echo "dev_vds_max_v = $&dev_vds_max_v"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

@@ -62,5 +62,7 @@ echo "fvco_ghz = $&fvco_ghz"
 echo "vctrl_v = $&dc"
 echo "ripple_2f_mv = $&ripple_2f_mv"
 echo "ripple_4f_mv = $&ripple_4f_mv"
+* CPU seconds of this ngspice process, as cpu_s
+shell python3 $ROOT/benches/cpu_s.py
 .endc
 .end

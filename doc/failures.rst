@@ -429,8 +429,18 @@ The control logic's co-simulation doubled the model's CPU
   reset high until the first reference edge, lets it fall there and follows the
   deck's reset from then on, under both simulators; the lock runs use the
   Verilator library, fail when the band has not left its first probe within
-  5 us, and stop at the lock flag. ``python3 -m model.lock_compare`` repeats one
-  lock run on the Icarus image and requires the same band, trim and lock time.
+  5 us, and stop at the lock flag. ``make lock-compare`` repeats one lock run
+  on the Icarus image and requires the same band, trim and lock time.
+
+Icarus and Verilator lock runs read 30 ns apart
+  The first comparison at tt gave the same band (7), trim (3) and lock flag
+  (21.026 us) on both images, but a lock time of 17.905 us on Icarus against
+  17.875 us on Verilator. Under d_cosim, Icarus advances in whole units of its
+  timescale and stamps its outputs with that time, while a Verilator library's
+  outputs carry ngspice's own time; with a 1 ps unit the edges moved by up to
+  1 ps, the two runs took different time steps from 66 ns on, and vcp first
+  parted by 33 uV in one pump pulse at 15.617 us. The wrapper's timescale is now
+  1 fs, and the two images read 17.875 us alike.
 
 No divided clock from power-up in the model
   The behavioural MMD stayed unknown until a restart pulse, so the watchdog

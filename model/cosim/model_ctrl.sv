@@ -8,7 +8,11 @@
 // in_bits = [ck clk_ref rst_n],
 // out_bits = [div pfd_rst pre_en pre_sel[1:0] trim[3:0] band[15:0] lock cal_fail no_clock].
 
-`timescale 1ps / 1ps
+// Icarus under d_cosim advances in whole time units and stamps its outputs with that time, so
+// a 1 ps unit moved the outputs' edges by up to 1 ps against the Verilator library, whose
+// outputs carry ngspice's own time; the runs then took different time steps and a lock run's
+// 20 ppm reading landed three reference cycles apart at tt. With 1 fs both images read alike.
+`timescale 1fs / 1fs
 
 module model_ctrl (
   input  wire [2:0]  in_bits,
