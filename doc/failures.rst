@@ -429,8 +429,24 @@ The control logic's co-simulation doubled the model's CPU
   reset high until the first reference edge, lets it fall there and follows the
   deck's reset from then on, under both simulators; the lock runs use the
   Verilator library, fail when the band has not left its first probe within
-  5 us, and stop at the lock flag. ``make lock-compare`` repeats one lock run
-  on the Icarus image and requires the same band, trim and lock time.
+  5 us, and end the hold time after the lock flag. ``make lock-compare``
+  repeats one lock run on the Icarus image and requires the same band, trim and
+  lock time.
+
+Lock runs at ss_hot ran twice
+  The lock runs first stopped at the lock flag. At ss_hot the flag rose 1.6 and
+  1.8 us after the loop was within 20 ppm, short of the 2 us hold that the lock
+  time needs, so both runs went again to 42.5 us (457 CPU-s against 177 at tt,
+  whole run of 507a0f5). A run now pauses at the flag and goes on for the hold
+  time and 50 ns more before it ends.
+
+A figure lost in the loop bench's log
+  The loop bench's runs print progress lines from several threads to stderr,
+  and stdout and stderr share the bench's log. In the whole run of 507a0f5 one
+  progress line cut into the line ``count_errors = 0`` at ff_cold, so the row
+  read no value and CI failed, and two progress lines ran together at each
+  corner. Both benches now pass their output through one writer that sends
+  whole lines only, one at a time.
 
 Icarus and Verilator lock runs read 30 ns apart
   The first comparison at tt gave the same band (7), trim (3) and lock flag

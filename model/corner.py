@@ -43,6 +43,43 @@ class BenchError(RuntimeError):
     pass
 
 
+# stdout and stderr share the bench's log, and the runs print from threads
+OUTPUT_LOCK = threading.Lock()
+
+
+class WholeLines:
+    """A text stream that passes on whole lines only, one write at a time, so that the lines of
+    several threads, and of stdout and stderr, never cut into each other in the log."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.held = threading.local()
+
+    def write(self, text):
+        *lines, rest = (getattr(self.held, "text", "") + text).split("\n")
+        self.held.text = rest
+        if lines:
+            with OUTPUT_LOCK:
+                self.stream.write("".join(line + "\n" for line in lines))
+                self.stream.flush()
+        return len(text)
+
+    def flush(self):
+        with OUTPUT_LOCK:
+            self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
+def whole_lines():
+    """Route this process's stdout and stderr through WholeLines, once."""
+    for name in ("stdout", "stderr"):
+        stream = getattr(sys, name)
+        if not isinstance(stream, WholeLines):
+            setattr(sys, name, WholeLines(stream))
+
+
 @dataclass
 class Corner:
     name: str

@@ -92,7 +92,8 @@ class Setup:
     The MMD restarts at restart_s, the PFD is held in reset until pfd_release_s, and the
     preset switches tie the filter to preset_v until preset_release_s. With control set,
     sscg_ctrl sets all of these from its reset, which is released at restart_s, and band
-    and trim are unused; with stop_at_lock, such a run ends when sscg_ctrl flags lock.
+    and trim are unused; with stop_at_lock, such a run ends lock_hold_s after sscg_ctrl
+    flags lock.
     """
 
     band: int
@@ -108,6 +109,7 @@ class Setup:
     control: bool = False
     control_simulator: str = "verilator"
     stop_at_lock: bool = False
+    lock_hold_s: float = 0.0
 
 
 def band_levels(code, vdd):
@@ -293,17 +295,41 @@ def deck(corner, blocks, setup, label, sampled=True):
             f"save x y vctrl vcp diva ref lock calfail{' bandcode trimcode' if setup.control else ''}\n"
             + rail_stops(setup, vdd)
             + f"tran {SAMPLE_S} {setup.stop_s:.6e} 0 {MAX_STEP_S}\n"
-            f"wrdata {label}.txt v(x) v(y) v(vctrl) v(vcp){saved}\n"
+            + lock_hold(setup, vdd)
+            + f"wrdata {label}.txt v(x) v(y) v(vctrl) v(vcp){saved}\n"
             ".endc\n.end\n")
 
 
-def rail_stops(setup, vdd):
+def rail_stops(setup, vdd, flag=True):
     """A run through the control logic stops once vctrl reaches a rail: that loop can no longer lock.
     With stop_at_lock it also stops when the lock flag rises."""
     if not setup.control:
         return ""
-    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock else ""
+    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock and flag else ""
     return f"stop when v(vctrl) < {RAIL_MARGIN_V}\nstop when v(vctrl) > {vdd - RAIL_MARGIN_V}\n" + flag
+
+
+def lock_hold(setup, vdd):
+    """After a stop at the lock flag, the run goes on for lock_hold_s with the rail stops alone.
+
+    ngspice pauses the transient at a stop; `delete all` clears the stops and `resume` goes on
+    from the same state. With interpolated output a stop on an equal time must meet a sample
+    exactly, so the hold ends at the first sample after its time.
+    """
+    if not (setup.control and setup.stop_at_lock):
+        return ""
+    rails = "".join(f"  {line}\n" for line in rail_stops(setup, vdd, flag=False).splitlines())
+    # the control language reads < and > as redirections, so it compares with lt and gt
+    return ("let flagged = (time[length(time) - 1] lt "
+            f"{setup.stop_s * (1 - 1e-9):.9e}) and (v(lock)[length(time) - 1] gt 0.5)\n"
+            "if flagged\n"
+            f"  let hold_end = time[length(time) - 1] + {setup.lock_hold_s:.4e}\n"
+            "  set hold_end = \"$&hold_end\"\n"
+            "  delete all\n"
+            + rails
+            + "  stop when time > $hold_end\n"
+            "  resume\n"
+            "end\n")
 
 
 def railed(waves, vdd):
@@ -316,9 +342,17 @@ def run(corner, blocks, setup, label):
     corner.run(label, deck(corner, blocks, setup, label))
     waves = read_waves(corner, f"{label}.txt")
     t = waves["time"]
-    flagged = t.size >= 10 and setup.control and setup.stop_at_lock and column(waves, "lock")[-1] > 0.5
-    stopped = t.size >= 10 and setup.control and (railed(waves, corner.vdd) or flagged)
-    if t.size < 10 or (t[-1] < setup.stop_s * 0.999 and not stopped):
+    early = t.size >= 10 and t[-1] < setup.stop_s * 0.999
+    rail = t.size >= 10 and setup.control and railed(waves, corner.vdd)
+    flag_s = None
+    if t.size >= 10 and setup.control and setup.stop_at_lock and early and not rail:
+        high = np.flatnonzero(column(waves, "lock") > 0.5)
+        if high.size == 0 or t[-1] < t[high[0]] + setup.lock_hold_s * 0.999:
+            raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us, not the hold time "
+                             "after a lock flag")
+        flag_s = float(t[high[0]])
+    stopped = rail or flag_s is not None
+    if t.size < 10 or (early and not stopped):
         raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us of {setup.stop_s * 1e6:.3f}")
     x, y = column(waves, "x"), column(waves, "y")
     radius = np.hypot(x, y)
@@ -327,8 +361,8 @@ def run(corner, blocks, setup, label):
     result = {"time": t, "phase": np.unwrap(np.arctan2(y, x)), "vctrl": column(waves, "vctrl"),
               "vcp": column(waves, "vcp")}
     if setup.control:
-        result["railed_at_s"] = float(t[-1]) if stopped and not flagged else None
-        result["flagged_at_s"] = float(t[-1]) if flagged else None
+        result["railed_at_s"] = float(t[-1]) if rail and early else None
+        result["flagged_at_s"] = flag_s
         result["lock"] = column(waves, "lock")
         result["calfail"] = column(waves, "calfail")
         result["bandcode"] = column(waves, "bandcode")

@@ -12,7 +12,7 @@ import pickle
 import sys
 from pathlib import Path
 
-from model.corner import SPICEINIT, VCO_TARGET_HZ, BenchError, Corner
+from model.corner import SPICEINIT, VCO_TARGET_HZ, BenchError, Corner, whole_lines
 from model.model_bench import lock_runs, search_band
 
 SIDE = "above"
@@ -40,6 +40,7 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
+    whole_lines()
     try:
         corner, blocks = corner_in(Path(argv[1]))
         band = search_band(blocks.bands, VCO_TARGET_HZ)

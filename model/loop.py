@@ -8,7 +8,7 @@ import numpy as np
 
 from model import compare, measure
 from model.blocks import pump_trim, tune
-from model.corner import MMD_RELEASE_S, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column
+from model.corner import MMD_RELEASE_S, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column, whole_lines
 from model.transistor import (SETTLE_CLOSE_S, SETTLE_STOP_S, integer_cycles, lock_start, mash_cycles, merge_cycles,
                               settling_run)
 
@@ -158,6 +158,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] != "loop":
         print("usage: python3 -m model.loop loop", file=sys.stderr)
         return 2
+    whole_lines()
     began = time.monotonic()
     corner = None
     try:

@@ -9,11 +9,14 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model import deck, fit
-from model.corner import BAND_BITS, PRESET_V, REFERENCE_HZ, TRIM_REFERENCE_HZ_PER_V, VCO_TARGET_HZ, BenchError, Corner
+from model.corner import (BAND_BITS, PRESET_V, REFERENCE_HZ, TRIM_REFERENCE_HZ_PER_V, VCO_TARGET_HZ, BenchError, Corner,
+                          whole_lines)
 
 LOCK_PPM = 20
 LOCK_WINDOW_CYCLES = 20
 LOCK_HOLD_S = 2e-6
+# a run stopped at the lock flag goes on for the hold time and five reference cycles more
+LOCK_HOLD_SPARE_S = 50e-9
 # a lock run whose band still sits at its first probe this long after the start has no search
 LOCK_PROBE_S = 5e-6
 TARGET_OFFSET_STEPS = 0.6
@@ -190,8 +193,9 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
     0.6 of a band step above or below the preset frequency of the nominal band.
 
     simulator picks the control logic's Verilator library or its Icarus image. With
-    stop_at_lock a run ends when sscg_ctrl flags lock; one whose lock time cannot be read
-    from that record runs again for the whole LOCK_RUN_S. Each run is named prefix_side.
+    stop_at_lock a run ends the hold time after sscg_ctrl flags lock; one whose lock time
+    cannot be read from that record runs again for the whole LOCK_RUN_S. Each run is named
+    prefix_side.
     """
     step = blocks.bands.step(band)
     preset_hz = float(blocks.bands.frequency(band, PRESET_V))
@@ -200,7 +204,8 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
         shift = VCO_TARGET_HZ - sign * TARGET_OFFSET_STEPS * step - preset_hz
         setup = deck.Setup(band=band, trim=0, preset_v=PRESET_V, restart_s=RESET_RELEASE_S,
                            pfd_release_s=0, preset_release_s=0, first_reference_s=5e-9, stop_s=LOCK_RUN_S,
-                           shift_hz=shift, control=True, control_simulator=simulator, stop_at_lock=stop_at_lock)
+                           shift_hz=shift, control=True, control_simulator=simulator, stop_at_lock=stop_at_lock,
+                           lock_hold_s=LOCK_HOLD_S + LOCK_HOLD_SPARE_S)
         setups[side] = setup
         jobs.append(lambda setup=setup, side=side: lock_run(corner, blocks, setup, f"{prefix}_{side}"))
     results = dict(zip(setups, in_parallel(jobs)))
@@ -220,8 +225,9 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
                          "vctrl_end": float(run["vctrl"][-1]), "railed_at_s": run.get("railed_at_s"),
                          "band_code_end": int(round(float(run["bandcode"][-1]))),
                          "trim_code_end": int(round(float(run["trimcode"][-1]))) if "trimcode" in run else None}
-        ended = "at the lock flag" if run.get("flagged_at_s") is not None else "at a rail" if run.get(
-            "railed_at_s") is not None else "at its full length"
+        ended = (f"the hold time after the lock flag at {run['flagged_at_s'] * 1e6:.3f} us"
+                 if run.get("flagged_at_s") is not None else
+                 "at a rail" if run.get("railed_at_s") is not None else "at its full length")
         print(f"lock {side}: {simulator} logic, band code {details[side]['band_code_end']} and trim code "
               f"{details[side]['trim_code_end']} at the end, "
               f"run ended {ended} at {run['time'][-1] * 1e6:.3f} us", file=sys.stderr)
@@ -229,7 +235,7 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
 
 
 def lock_run(corner, blocks, setup, label):
-    """One lock run; a run stopped at the lock flag before lock_time can read it goes again in full."""
+    """One lock run; a run stopped after the lock flag before lock_time can read it goes again in full."""
     run = deck.run(corner, blocks, setup, label)
     if not left_first_probe(run["time"], run["bandcode"], setup.restart_s):
         raise BenchError(f"the {label} run's band stayed at its first probe, code "
@@ -240,8 +246,8 @@ def lock_run(corner, blocks, setup, label):
     ends, errors = frequency_errors(run["time"], run["phase"], setup.first_reference_s, setup.restart_s)
     if lock_time(ends, errors, setup.restart_s) is not None:
         return run
-    print(f"{label}: lock flag at {run['flagged_at_s'] * 1e6:.3f} us before the lock held {LOCK_HOLD_S * 1e6:.1f} us,"
-          f" run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
+    print(f"{label}: no lock time in the record that ended {LOCK_HOLD_S * 1e6:.1f} us after the lock flag at "
+          f"{run['flagged_at_s'] * 1e6:.3f} us, run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
     return deck.run(corner, blocks, deck.Setup(**{**vars(setup), "stop_at_lock": False}), label)
 
 
@@ -311,6 +317,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] != "model":
         print("usage: python3 -m model.model_bench model", file=sys.stderr)
         return 2
+    whole_lines()
     cpu = {}
     status = 0
     try:

@@ -111,3 +111,13 @@ def test_lock_compare_needs_a_finished_model_corner(tmp_path, capsys):
     assert lock_compare.main(["lock_compare", str(tmp_path)]) == 1
     assert "blocks.pickle is missing" in capsys.readouterr().err
     assert lock_compare.main(["lock_compare"]) == 2
+
+
+def test_lock_run_goes_on_for_the_hold_time_after_the_flag():
+    setup = deck.Setup(band=8, trim=0, preset_v=0.85, restart_s=20e-9, pfd_release_s=0, preset_release_s=0,
+                       first_reference_s=5e-9, stop_s=42.5e-6, control=True, stop_at_lock=True, lock_hold_s=2.05e-6)
+    text = deck.lock_hold(setup, 1.8)
+    assert "stop when v(lock)" not in text
+    assert "+ 2.0500e-06" in text and "resume" in text and "stop when v(vctrl) <" in text
+    assert "stop when v(lock) > 0.5" in deck.rail_stops(setup, 1.8)
+    assert deck.lock_hold(deck.Setup(**{**vars(setup), "stop_at_lock": False}), 1.8) == ""

@@ -234,3 +234,27 @@ def test_integer_run_stops_after_its_last_divided_edge(tmp_path, monkeypatch):
         transistor.cycle_run(place, tuning_line(), 0.85, 6, 22e-9, 100e-12, "ten_cycles")
     stop = float(next(line.split()[2] for line in decks["ten_cycles"].splitlines() if line.startswith("tran ")))
     assert stop == pytest.approx(22e-9 - 100e-12 + 100e-9 + 100e-12 + transistor.INTEGER_TAIL_S)
+
+
+def test_threads_and_streams_print_whole_lines():
+    import io
+    import threading
+
+    from model.corner import WholeLines
+
+    log = io.StringIO()
+    out, err = WholeLines(log), WholeLines(log)
+
+    def talk(stream, name):
+        for index in range(200):
+            print(f"{name} line {index}", file=stream)
+
+    threads = [threading.Thread(target=talk, args=(stream, f"{label}{k}")) for k in range(3)
+               for stream, label in ((out, "out"), (err, "err"))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = log.getvalue().splitlines()
+    assert len(lines) == 1200
+    assert all(len(line.split()) == 3 and line.split()[1] == "line" for line in lines)
