@@ -336,10 +336,12 @@ Review of the quadrature landing
        divider bench started the tank from zero for every probe, and the pump
        fault reran the model bench at every corner.
      - The loop bench measures only its band and trim and runs its simulations
-       side by side. The lock runs use the Verilated logic and stop once lock
-       has held. The divider bench's search and both points are segments of
-       one transient. The pump fault is judged by a figure of the pump bench.
-     - The cost table in the README, from the whole run named there, and each
+       side by side. The lock runs use the Verilated logic and end the hold
+       time after the lock flag. The divider bench's search and both points
+       are segments of one transient. The pump fault is judged by a figure of
+       the pump bench. The whole run of 369b795 took 35.8 minutes and 233.8
+       CPU-minutes.
+     - The cost table in the README, from the whole run of 369b795, and each
        bench's own ``cpu`` prints.
    * - U
      - With the enable low the four buffers' first inverters stay at their trip

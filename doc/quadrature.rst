@@ -39,14 +39,23 @@ the post script fails it unless both windows lie after the last step of vctrl
 and the tank ran within 0.1 % of its target. The two points' figures are
 printed under their own names, and the worse of the two is the figure.
 
-A run now costs about 40 CPU-s, printed by the bench as ``cpu_s`` (38 to 47 s
-over tt and its four supply and temperature crossings, single-bench run of the
-working tree before commit; 115 s in the whole run of commit a533d19, when every
-probe started cold and each point ran 12 ns). The bench shows that the phases
-are read settled: it prints, for each point, how far every bias and coupling
-node's cycle mean moved between the last two windows (at most 1.75 mV in that
-run, where the varactor gates still follow the step to 3.184 GHz) and how far
-the phase and duty errors moved (at most 0.017 degree and 0.012 %).
+A run costs 50 CPU-s on average, printed by the bench as ``cpu_s`` (65 runs,
+54.3 CPU-minutes, whole run of commit 369b795 on 8 busy cores; 38 to 47 s for
+a run alone at tt and its crossings), against about 115 s in the whole run of
+commit a533d19, when every probe started cold and each point ran 12 ns. A run
+takes 6 or 8 band probes and 5 or 6 tune probes. At ff_cold the operating
+point of 12 of the 20 samples still needs ngspice's transient fallback, at one
+to ten of the run's band codes.
+
+The bench shows how settled the phases are when they are read: for each point
+it prints how far every bias and coupling node's cycle mean, and the phase and
+duty errors, moved between the last two 1.6 GHz windows. Over the 65 runs of
+that whole run the nodes moved by at most 2.72 mV (the 3.184 GHz point at
+ff_cold, where the varactor gates still follow the step of vctrl), the phase
+error by at most 0.064 degree (the 3.2 GHz point at ss_hot) and the duty error
+by at most 0.019 %. With the cold 12 ns runs of a533d19 these were 1.05 mV,
+0.007 degree and 0.003 %. The two points' phase errors differ by at most
+0.029 degree (mean 0.009).
 
 Where the power goes
 --------------------

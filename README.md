@@ -22,10 +22,9 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-Unless a row says otherwise, the figures come from a whole `signoff run` of both
-configurations on a clean clone of commit a533d19 (the sscg spec phase took 53
-minutes on 8 cores, the quadrature configuration 2 minutes; its faults phase was
-not completed, see below). Rows marked extracted are simulated with the drawn
+The figures come from the whole `.ci/run` of commit 369b795 on a clean clone
+with an empty HOME: both configurations with every corner, sample and fault,
+35.8 minutes on 8 cores and 234 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -37,39 +36,37 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | lowest VCO frequency, band 16 at 0.45 V (GHz, 6 ps step) | at most 3.12 | 2.909 | 2.751 | 3.090 | `vco`, extracted |
 | highest VCO frequency, band 0 at 1.25 V (GHz, 6 ps step) | at least 3.28 | 3.482 | 3.306 | 3.681 | `vco`, extracted |
 | least band overlap (% of a step) | at least 30 | 112 | 99 | 136 | `vco`, extracted |
-| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 29.2 | 24.5 | 34.8 | `vco`, extracted |
+| least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 29.2 | 24.6 | 34.8 | `vco`, extracted |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of a VCO or band-switch device (V) | at most 1.95 | 1.81, 1.81, 1.41 | 1.71, 1.71, 1.41 | 1.90, 1.90, 1.44 | `vco`, extracted |
 | vctrl ripple at 6.4 GHz (mV) | reported | 9.2 | 7.4 | 8.3 | `vco_ripple`, VCO with the filter, extracted |
 | quadrature phase error (deg) | at most 3.0 | 2.40 | 2.57 | 2.31 | `divider`, tank at 3.2 and 3.184 GHz, 20 samples, extracted |
 | its mean and sigma over the 20 samples (deg) | sigma reported | 1.18, 0.63 | 1.14, 0.64 | 1.17, 0.59 | `divider` |
-| its mean plus three sigma (deg) | at most 3.0 (project row) | 3.07 | 3.06 | 2.95 | `divider`, not met (below) |
+| its mean plus three sigma (deg) | at most 3.0 (project row) | 3.06 | 3.06 | 2.94 | `divider`, not met (below) |
 | the same from an ideal tank drive (deg) | at most 3.0 | 2.21 | 2.25 | 2.17 | `quad` (quadrature configuration), 20 samples, extracted |
-| duty-cycle error (%) | at most 2.0 | 0.76 | 1.09 | 0.40 | `divider`, 20 samples, extracted |
-| four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.60 | | | `divider`, extracted, not met (below) |
-| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.5 | 23.5 | `model` (single-bench run of 48acfd6), extracted measurements, the longer of two targets placed either side of the preset frequency |
-| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.70 | 11.71 | 11.69 | `model` (48acfd6), two triangle periods, worse of the two worst band alignments |
-| the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` (48acfd6) |
-| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.55 | 0.54 | 0.52 | `model` (48acfd6), noise budget (estimate) |
-| crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.6 | 0.89, 55.2 | `model` (48acfd6), fitted loop values |
+| duty-cycle error (%) | at most 2.0 | 0.76 | 1.09 | 0.39 | `divider`, 20 samples, extracted |
+| four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.61 | | | `divider`, extracted, not met (below) |
+| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.5 | 23.5 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
+| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.71 | 11.70 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
+| the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
+| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.54 | 0.53 | `model`, noise budget (estimate) |
+| crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.6 | 0.89, 55.2 | `model`, fitted loop values |
 | frequency error at the end of the settling run (ppm) | at most 20 | 0.055 | 0.025 | 0.069 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
 | static phase error after trim (ps) | stretch 15 | 5.32 | 6.39 | 3.59 | `loop`, settling run, last microsecond |
 | ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
 | sign of the correction of a planted lag | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode, extracted |
-| model against transistors, step response (% of its peak) | at most 20 | 93.1 | 13.1 | 324.6 | `loop`, not met (below) |
+| model against transistors, step response (% of its peak) | at most 20 | 95.0 | 15.4 | 328.6 | `loop`, not met (below) |
 | MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd`, clocked by an extracted buffer's tap |
 | counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter`, schematic |
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
 | vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap, schematic |
 | pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump`, schematic |
+| net charge into vcp a reference cycle, div 200 ps behind ref, trim 0 (fC) | at least 0 (project row) | 40.5 | 42.2 | 42.7 | `pump`, through the PFD, schematic |
 | preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias`, schematic |
 
-The model rows come from a single-bench run of commit 48acfd6 at the three
-corners. In the whole run of a533d19 the model bench stopped at ss_hot and
-ff_cold, because one spread run was not yet within 20 ppm when its spread-off
-reference window opened (23.0 and 21.2 ppm at 2.5 us); the window now opens at
-3.0 us (`doc/failures.rst`). That whole run was stopped in its faults phase;
-the three faults were then run on 48acfd6 by `signoff run signoff/sscg.toml
---only faults`.
+The model bench's lock runs call the control logic as a Verilator library
+through d_cosim and end 2 us after its lock flag; one lock run at tt repeated on
+the logic's Icarus image (`make lock-compare`, outside CI) gives the same band,
+trim and lock time (`doc/failures.rst`).
 
 The logic bench (`logic`, Icarus, no corners) passes every case with no
 unknown output after reset: 0 failures, 0 unknown outputs. Its behavioural loop
@@ -79,7 +76,7 @@ band once.
 The slow-and-cold and fast-and-hot crossings (ss at -40 °C, ff at 125 °C, each
 at 1.71 and 1.89 V) are rows of their own for the VCO, divider (no mismatch),
 MMD, pump and preset buffer benches, and all pass in the same run: fmin at most
-3.092 GHz, fmax at least 3.307 GHz, overlap at least 89.9 %, device voltages at
+3.092 GHz, fmax at least 3.307 GHz, overlap at least 89.7 %, device voltages at
 most 1.91 V, phase error at most 0.06 degree and duty error at most 0.29 % at
 3.2 GHz, pump mismatch at most 2.3 %, buffer settling at most 295 ns.
 
@@ -89,7 +86,7 @@ voltage that puts the tank within 0.1 % of 3.2 GHz, and again of 3.184 GHz, the
 bottom of the spread. It prints the tank frequency of each point, and the worse
 of the two points is the figure. The four phase buffers now draw 10.60 mW at tt
 against their 9.6 mW budget, and their phase error's mean plus three sigma is
-3.07 degrees at tt, so both project rows stand in `signoff/pending`: the phase
+3.06 degrees at tt and ss_hot, so both project rows stand in `signoff/pending`: the phase
 rows of the specification came first. `doc/quadrature.rst` gives where the
 power and the sigma go and the designs that were tried.
 
@@ -97,7 +94,7 @@ The model's agreement with the transistors is not met, and it got worse when the
 blocks were drawn. With the bands moved up by the smaller fixed tank capacitor,
 the lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running
 VCO reads 310 to 1560 ppm below the model's fitted tuning curve, and the ten
-cycles read 93.1, 13.1 and 324.6 % (vctrl form). On the schematic the same
+cycles read 95.0, 15.4 and 328.6 % (vctrl form). On the schematic the same
 comparison read 15.9, 20.1 and 23.8 % after three recorded attempts, so the row
 stays in `signoff/pending`.
 
@@ -105,7 +102,7 @@ Jitter is an estimate. Device noise comes from `.noise` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
 shaped by the loop. The reference, PFD, MMD and buffer terms are assumed edge
 jitters, not simulated. Bias flicker reaching the VCO's tail is the largest
-term (0.45 ps of the 0.55 ps at tt).
+term (0.46 ps of the 0.56 ps at tt).
 
 The ten cycles with every block on transistors cost about 3500 to 4400 s of CPU
 for each simulated microsecond, so the loop is proven by the two runs: a
@@ -119,6 +116,45 @@ tt) are drawn by `make plots` from a whole run, with the two layouts below.
 
 The reference spur, the power and the logic's OpenROAD flow are not measured
 yet. They wait for their benches and stand in `signoff/pending`.
+
+## Cost of a run
+
+The whole `.ci/run` of commit 369b795 on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 35.8 minutes and 233.8 CPU-minutes (user
+13,801 s and system 225 s of `/usr/bin/time -v`). The phases are signoff's own
+wall-clock times; the rest of the run installs, builds the layouts and the
+co-simulation image, and runs pytest and the logic testbenches.
+
+| configuration, phase | what runs | wall time (s) |
+|---|---|---|
+| quadrature: drc, lvs, pex, lef | the two drawn cells | 7 |
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 67 |
+| quadrature: faults | one layout fault | 2 |
+| sscg: spec | every bench at every corner, sample and crossing | 1615 |
+| sscg: faults | three faults, each rerunning its row at every corner | 349 |
+
+Each bench's CPU comes from its own prints in that run: `cpu_s` of every block
+bench run, and the `cpu` lines of the loop and model benches (their ngspice,
+Verilator and OpenVAF children).
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| `loop` | tt, ss_hot, ff_cold | 56.1 (18.5, 17.4, 20.2) |
+| `model` | tt, ss_hot, ff_cold | 58.1 (18.1, 17.8, 22.2) |
+| `divider` | 20 samples at three corners, four crossings, tt | 54.3 (65 runs, 50 s a run) |
+| `vco` | three corners, four crossings | 19.4 |
+| `counter` | three corners | 9.1 |
+| `quad` (quadrature) | 20 samples at three corners | 7.8 |
+| `mmd` | three corners, four crossings | 6.5 |
+| `pump` | three corners, four crossings | 3.5 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 1.8 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 8.4 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.7 |
+| the rest | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 7.2 |
+
+`make` on a fresh clone with an empty HOME ran the loop bench at tt in 5.8
+minutes of wall time and 13.7 CPU-minutes, printing a line as each simulation
+started and ended.
 
 ## Layout
 
@@ -160,7 +196,7 @@ junction areas and estimated wire loads.
 ## Commands
 
 ```
-make          # install what is missing, build the logic for co-simulation, run the loop at tt and print its table
+make          # install what is missing, build the logic for co-simulation, run the loop at tt with a line per simulation, and print its table
 make test     # what CI runs: pytest, the logic testbenches, and signoff run on each configuration
 ```
 
