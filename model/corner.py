@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -70,6 +71,14 @@ class WholeLines:
 
     def __getattr__(self, name):
         return getattr(self.stream, name)
+
+
+def in_parallel(jobs, workers=NGSPICE_SLOTS):
+    """Call each job on its own thread, at most `workers` at a time; their results in order.
+    The corner's slots still hold its ngspice processes to NGSPICE_SLOTS."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 def whole_lines():

@@ -300,12 +300,12 @@ def deck(corner, blocks, setup, label, sampled=True):
             ".endc\n.end\n")
 
 
-def rail_stops(setup, vdd, flag=True):
+def rail_stops(setup, vdd, at_lock=True):
     """A run through the control logic stops once vctrl reaches a rail: that loop can no longer lock.
-    With stop_at_lock it also stops when the lock flag rises."""
+    With stop_at_lock (and at_lock) it also stops when the lock flag rises."""
     if not setup.control:
         return ""
-    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock and flag else ""
+    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock and at_lock else ""
     return f"stop when v(vctrl) < {RAIL_MARGIN_V}\nstop when v(vctrl) > {vdd - RAIL_MARGIN_V}\n" + flag
 
 
@@ -318,7 +318,7 @@ def lock_hold(setup, vdd):
     """
     if not (setup.control and setup.stop_at_lock):
         return ""
-    rails = "".join(f"  {line}\n" for line in rail_stops(setup, vdd, flag=False).splitlines())
+    rails = "".join(f"  {line}\n" for line in rail_stops(setup, vdd, at_lock=False).splitlines())
     # the control language reads < and > as redirections, so it compares with lt and gt
     return ("let flagged = (time[length(time) - 1] lt "
             f"{setup.stop_s * (1 - 1e-9):.9e}) and (v(lock)[length(time) - 1] gt 0.5)\n"

@@ -201,10 +201,11 @@ def measure_pump(corner, trims=TRIM_CODES):
     up = np.full((len(TRIM_CODES), len(PUMP_VOLTAGES)), np.nan)
     down = np.full_like(up, np.nan)
     idle = np.full_like(up, np.nan)
+    idle_row = sweep_current(corner, "pump_idle")
     for trim in trims:
         up[trim] = sweep_current(corner, f"pump_up_{trim:02d}")
         down[trim] = sweep_current(corner, f"pump_down_{trim:02d}")
-        idle[trim] = sweep_current(corner, "pump_idle")
+        idle[trim] = idle_row
     return PumpTable(up, down, idle, measured=trims)
 
 

@@ -4,13 +4,12 @@ import importlib
 import os
 import pickle
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model import deck, fit
 from model.corner import (BAND_BITS, PRESET_V, REFERENCE_HZ, TRIM_REFERENCE_HZ_PER_V, VCO_TARGET_HZ, BenchError, Corner,
-                          whole_lines)
+                          in_parallel, whole_lines)
 
 LOCK_PPM = 20
 LOCK_WINDOW_CYCLES = 20
@@ -20,6 +19,8 @@ LOCK_HOLD_SPARE_S = 50e-9
 # a lock run whose band still sits at its first probe this long after the start has no search
 LOCK_PROBE_S = 5e-6
 TARGET_OFFSET_STEPS = 0.6
+# the lock runs' targets, above and below the nominal band's preset frequency
+SIDES = {"above": 1, "below": -1}
 RBW_HZ = 1e6
 SPAN_HZ = 30e6
 
@@ -42,7 +43,6 @@ SPREAD_START_S = 8.5e-6
 # One whole triangle period: the worse side at tt read 11.70 dB over two periods (single-bench
 # run of 48acfd6) and 11.706 dB over one.
 SPREAD_PERIODS = 1
-WORKERS = 2
 
 
 # readings
@@ -182,12 +182,6 @@ def close_setup(blocks, band, trim, preset_v, stop_s, shift_hz, spread_on_s=None
                       spread_on_s=spread_on_s, shift_hz=shift_hz)
 
 
-def in_parallel(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, sides=("above", "below"), prefix="lock"):
     """Lock from reset through sscg_ctrl, with the band table shifted so that the target lies
     0.6 of a band step above or below the preset frequency of the nominal band.
@@ -200,8 +194,8 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
     step = blocks.bands.step(band)
     preset_hz = float(blocks.bands.frequency(band, PRESET_V))
     jobs, setups = [], {}
-    for side, sign in ((side, {"above": 1, "below": -1}[side]) for side in sides):
-        shift = VCO_TARGET_HZ - sign * TARGET_OFFSET_STEPS * step - preset_hz
+    for side in sides:
+        shift = VCO_TARGET_HZ - SIDES[side] * TARGET_OFFSET_STEPS * step - preset_hz
         setup = deck.Setup(band=band, trim=0, preset_v=PRESET_V, restart_s=RESET_RELEASE_S,
                            pfd_release_s=0, preset_release_s=0, first_reference_s=5e-9, stop_s=LOCK_RUN_S,
                            shift_hz=shift, control=True, control_simulator=simulator, stop_at_lock=stop_at_lock,
@@ -212,8 +206,7 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
     times, details = {}, {}
     for side, run in results.items():
         setup = setups[side]
-        ends, errors = frequency_errors(run["time"], run["phase"], setup.first_reference_s, setup.restart_s)
-        times[side] = None if run.get("railed_at_s") is not None else lock_time(ends, errors, setup.restart_s)
+        times[side] = run["lock_time_s"]
         # the band that the logic settled on, from where vctrl ended
         shifted = blocks.bands.shifted(setup.shift_hz)
         end_v = float(run["vctrl"][-1])
@@ -224,7 +217,7 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
                          "cal_fail": bool(np.any(run.get("calfail", np.zeros(1)) > 0.5)),
                          "vctrl_end": float(run["vctrl"][-1]), "railed_at_s": run.get("railed_at_s"),
                          "band_code_end": int(round(float(run["bandcode"][-1]))),
-                         "trim_code_end": int(round(float(run["trimcode"][-1]))) if "trimcode" in run else None}
+                         "trim_code_end": int(round(float(run["trimcode"][-1])))}
         ended = (f"the hold time after the lock flag at {run['flagged_at_s'] * 1e6:.3f} us"
                  if run.get("flagged_at_s") is not None else
                  "at a rail" if run.get("railed_at_s") is not None else "at its full length")
@@ -235,20 +228,29 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
 
 
 def lock_run(corner, blocks, setup, label):
-    """One lock run; a run stopped after the lock flag before lock_time can read it goes again in full."""
+    """One lock run, with its lock time (None when vctrl reached a rail or the loop never held
+    lock) as lock_time_s. A run stopped after the lock flag before the lock time can be read
+    goes again in full."""
     run = deck.run(corner, blocks, setup, label)
     if not left_first_probe(run["time"], run["bandcode"], setup.restart_s):
         raise BenchError(f"the {label} run's band stayed at its first probe, code "
                          f"{probe_code(run['time'], run['bandcode'], setup.restart_s)}, for "
                          f"{LOCK_PROBE_S * 1e6:.1f} us: the control logic did not search")
-    if run.get("flagged_at_s") is None:
-        return run
+    reading = run_lock_time(run, setup)
+    if reading is None and run.get("flagged_at_s") is not None:
+        print(f"{label}: no lock time in the record that ended {LOCK_HOLD_S * 1e6:.1f} us after the lock flag at "
+              f"{run['flagged_at_s'] * 1e6:.3f} us, run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
+        run = deck.run(corner, blocks, deck.Setup(**{**vars(setup), "stop_at_lock": False}), label)
+        reading = run_lock_time(run, setup)
+    run["lock_time_s"] = reading
+    return run
+
+
+def run_lock_time(run, setup):
+    if run.get("railed_at_s") is not None:
+        return None
     ends, errors = frequency_errors(run["time"], run["phase"], setup.first_reference_s, setup.restart_s)
-    if lock_time(ends, errors, setup.restart_s) is not None:
-        return run
-    print(f"{label}: no lock time in the record that ended {LOCK_HOLD_S * 1e6:.1f} us after the lock flag at "
-          f"{run['flagged_at_s'] * 1e6:.3f} us, run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
-    return deck.run(corner, blocks, deck.Setup(**{**vars(setup), "stop_at_lock": False}), label)
+    return lock_time(ends, errors, setup.restart_s)
 
 
 def probe_code(t, code, start_s):

@@ -1,7 +1,6 @@
 """Jitter budget of the loop at one corner, spread off."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,7 +8,8 @@ import numpy as np
 
 from model import measure, transfer
 from model.blocks import pump_trim, tune
-from model.corner import VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column, tank_route
+from model.corner import (VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column, in_parallel,
+                          tank_route)
 
 BAND_HZ = (10e3, 50e6)
 PHASE_HZ = VCO_TARGET_HZ / 2
@@ -56,7 +56,6 @@ PHASE_BUFFERS = (("ck0", "ip", "in", "50f", "17f"), ("ck90", "qp", "qn", "50f", 
 VCO_BIAS_A = 100e-6
 PUMP_UNIT_A = 200e-6
 PULSE_STOP_S = 24e-9
-WORKERS = 2
 
 
 # closed forms
@@ -207,12 +206,6 @@ def _pulses(times, charge=KICK_CHARGE_C):
     return " ".join(points)
 
 
-def side_by_side(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
-
-
 def kick_runs(corner, vctrl, band):
     """The VCO without kicks, with kicks on the tank and with kicks on the tail.
 
@@ -237,7 +230,7 @@ def kick_runs(corner, vctrl, band):
                    ".endc\n.end\n")
         return corner.waves(f"{name}.txt")
 
-    reference, tank_waves, tail_waves = side_by_side([lambda name=name: run(name) for name in runs])
+    reference, tank_waves, tail_waves = in_parallel([lambda name=name: run(name) for name in runs])
     return reference, tank_waves, tail_waves, tank, tail
 
 
@@ -437,7 +430,7 @@ def divider_jitter_s(corner, drive):
                    + f".control\ntran {STEP_S} {stop:.4e} 0 {STEP_S}\nwrdata {name}.txt {probes}\n.endc\n.end\n")
         return corner.waves(f"{name}.txt")
 
-    reference, kicked_ip, kicked_qp = side_by_side([lambda name=name: run(name) for name in runs])
+    reference, kicked_ip, kicked_qp = in_parallel([lambda name=name: run(name) for name in runs])
 
     def edges(waves):
         t, level = waves["time"], column(waves, "ck0")
