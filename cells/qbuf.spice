@@ -13,13 +13,14 @@ xm2 amp_a inn common_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xm4 mirror_b inn common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5 amp_b inp common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tails, 225 uA each, three units of 1.5 times the ibias_cml diode
-* Tail area and current are the strongest levers on the phase sigma: the a and b
-* currents must match, and the current sets the amplifier's edge into the first
-* inverters. A shorter tail at the same area did worse. mult matches m so that
-* the kit scales the mismatch of the three units.
-xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm6 common_b ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tails, about 150 uA each, six 1 um long units
+* Length, not current, buys the phase sigma here. Against 0.5 um units at
+* 225 uA these took a third off the sigma of the VCO-driven samples and 1.1 mW
+* off the four buffers, probably because the higher output resistance keeps the
+* divide-by-2's common-mode ripple out of the edge timing. mult matches m so
+* that the kit scales the mismatch of the six units.
+xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6 common_b ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * mirror loads
 * low threshold keeps the input pairs out of triode, l=0.35 is the lvt minimum
