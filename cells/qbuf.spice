@@ -13,14 +13,14 @@ xm2 amp_a inn common_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xm4 mirror_b inn common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5 amp_b inp common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tails, about 150 uA each, six 1 um long units
-* Length, not current, buys the phase sigma here. Against 0.5 um units at
-* 225 uA these took a third off the sigma of the VCO-driven samples and 1.1 mW
-* off the four buffers, probably because the higher output resistance keeps the
-* divide-by-2's common-mode ripple out of the edge timing. mult matches m so
-* that the kit scales the mismatch of the six units.
-xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm6 common_b ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=6 mult=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tails, 225 uA each, six 1 um long units
+* Length, not width, buys the phase sigma here: three times the area of 0.5 um
+* units at the same current takes about a seventh off it. At two thirds of the
+* current they met the power budget with no less sigma, over 200 samples. The
+* ratio to the 0.5 um ibias_cml diode moves a little with corner. mult matches
+* m so that the kit scales the mismatch of the six units.
+xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=6 mult=6 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xm6 common_b ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=6 mult=6 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * mirror loads
 * low threshold keeps the input pairs out of triode, l=0.35 is the lvt minimum

@@ -212,12 +212,12 @@ tap ibias 2.4
 # The row is mirrored about the centre, half a to the left and half b to the
 # right, and the tails alternate a b a b a b | b a b a b a so both halves
 # share the same spread of threshold along the row. Gates run inp inn | inp inn.
-dummy dummy_left nfet_01v8 3 1 3.2 $nmos_base -1
-dummy dummy_right nfet_01v8 3 1 36.4 $nmos_base 1
+dummy dummy_left nfet_01v8 4.5 1 3.2 $nmos_base -1
+dummy dummy_right nfet_01v8 4.5 1 36.4 $nmos_base 1
 set index 0
 foreach {x half} {5.2 a 7.2 b 9.2 a 11.2 b 13.2 a 15.2 b 24.4 b 26.4 a 28.4 b 30.4 a 32.4 b 34.4 a} {
     set side [expr {$x < $centre ? 1 : -1}]
-    lassign [unit tail$index nfet_01v8 3 1 $x $nmos_base] bottom top pad
+    lassign [unit tail$index nfet_01v8 4.5 1 $x $nmos_base] bottom top pad
     to_rail nfet_01v8 1 $x [expr {-$side}] $bottom $top
     gate_line nfet_01v8 1 $x $pad [expr {[track ibias] + 0.16}]
     via1 $x [track ibias]
