@@ -154,12 +154,12 @@ the clock returns.
 Known limits
 ------------
 
-The four quadrature buffers take 10.6 mW at tt against 9.6 mW in the power
-budget (``divider`` bench, extracted), because their tails and stage 3 were
-widened to hold the phase error's spread on the drawn layout
-(``doc/quadrature.rst``). The VCO takes about 7.6 mW against 7.2 mW (``vco``
-bench). With the divide-by-2 unclocked the four buffers still draw 10.0 mW,
-because their first inverters sit at their trip point; they have no enable.
+The VCO takes about 7.6 mW against 7.2 mW (``vco`` bench). With the divide-by-2
+unclocked and the bias on, the four buffers draw 14.5 mW at tt, more than when
+clocked, because their first inverters and later stages sit at their trip point;
+they have no enable. That figure is from a single run of the ``quad`` deck with
+a static drive on the drawing of commit 4d9bb4c, which is not kept as a bench.
+
 The band switches' ends are biased at 0.65 and 0.05 of vdd, so that no VCO
 device sees more than the 1.95 V that the kit's documentation gives for its
 1.8 V devices.

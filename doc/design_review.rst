@@ -277,8 +277,10 @@ Review of the drawn loop
      - The feedback buffer and the dummy are gone: every phase buffer carries a
        small tap and ck0's tap clocks the MMD. The output is halved and chain b
        ends at stage 2. A drawing at 8.7 mW missed the phase row in the divider
-       bench, so the tails and stage 3 were widened again: the four buffers draw
-       10.6 mW at tt, which stays pending against the budget.
+       bench, so the tails and stage 3 were widened again (10.6 mW). Tails of
+       1 um at about 150 uA drew 9.45 mW with the same sigma over 200 samples,
+       so the tails are six 1 um units at 225 uA: 10.43 mW at tt, with a
+       seventh less sigma, and the power row stays pending.
      - Project row ``quadrature_buffer_power`` (``divider`` bench, tt), and
        ``make quadrature-power`` for the breakdown by stage.
    * - I
@@ -291,10 +293,10 @@ Review of the drawn loop
    * - J
      - The worst of 20 samples sits near the 97th percentile, and mean plus
        three sigma was 3.2 to 3.5 degrees.
-     - Chain a's first nfets four times the area, tails 1.5 times as wide,
-       chosen by the trade of power against sigma in ``doc/quadrature.rst``.
-       Mean plus three sigma is 3.07, 3.06 and 2.95 degrees, so the 3-sigma
-       row stays pending.
+     - Chain a's first nfets four times the area and 1 um tails, chosen by the
+       trade of power against sigma in ``doc/quadrature.rst``. Mean plus three
+       sigma is 2.19, 2.36 and 2.04 degrees over the 20 samples, and 2.75
+       and 2.90 degrees over 200 at tt and ss_hot.
      - Project rows ``quadrature_phase_sigma`` (stretch) and
        ``quadrature_phase_3sigma`` on the locked row's samples;
        ``make quadrature-yield`` (200 samples) and ``make quadrature-sigma``
@@ -346,6 +348,7 @@ Review of the quadrature landing
    * - U
      - With the enable low the four buffers' first inverters stay at their trip
        points (6 mW for four at tt), and the MMD's dynamic nodes float.
+       Unclocked with the bias on, the buffers of 4d9bb4c draw 14.5 mW.
      - Open. An enable that parks every block with no static current, and a
        power-down row, are left to a later issue.
      - Nothing yet.
@@ -353,7 +356,8 @@ Review of the quadrature landing
      - The split-supply figure came from a run that was not kept, on an earlier
        drawing. The same 0.2 ps/mV moves all four edges when the one supply
        moves, which the jitter budget does not count.
-     - The run is kept: 1.16 degrees for 10 mV on the drawing of 38d590a. The
+     - The run is kept: 1.16 degrees for 10 mV on the drawing of 38d590a, 1.19
+       on that of 4d9bb4c. The
        edges' and the VCO's supply sensitivities as datasheet rows, with the
        supply noise that the jitter figure assumes, are open for a later issue.
      - ``make quadrature-supply``, outside CI. The supply sensitivities: nothing

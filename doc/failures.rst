@@ -277,6 +277,29 @@ The MMD loads its tap like 10 fF
   add the 7 fF route beside it, so the tap sees 17 fF there as in the divider
   bench.
 
+Buffers over their power budget while the sigma held them
+  With 0.5 um tails made 1.5 times as wide for the phase spread, the four
+  buffers drew 10.60 mW at tt against 9.6 mW, and the phase error's mean plus
+  three sigma over the 20 samples read 3.06 degrees at tt and ss_hot against
+  3.0. Wider tails did not fit the row. Tails 1 um long, six short units each,
+  at about 150 uA drew 9.45 mW, and their 20 samples read 2.37, 2.51 and 2.36
+  degrees, but 200 samples read 3.05 and 3.17 degrees at tt and ss_hot, the
+  old sigma, as the one-sigma runs had said. The tails stay 1 um long at
+  225 uA, which takes about a seventh off the sigma at 10.43 mW, and the power
+  row stays pending (``doc/quadrature.rst``).
+
+Twenty samples read a third less sigma than they had
+  The 150 uA drawing's 20 samples read a sigma of 0.41 degree against 0.63 for
+  the drawing before, whose tail devices were fewer, so its draws were others.
+  Over 200 samples it read 0.62. A change is now judged on the one-sigma runs
+  of ``make quadrature-sigma``, which use no draws, and on 200 samples before
+  it is kept.
+
+A 1 um tail dummy came within metal1 spacing of a feedback resistor's feed
+  The longer tails pushed the row's right-hand dummy, whose gate tie runs down
+  its outer side, 0.09 um from the metal1 feed of chain a's resistor (m1.2 in
+  both checkers). The resistors and the inverter chains moved 0.2 um outwards.
+
 Frequency counter
 -----------------
 

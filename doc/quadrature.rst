@@ -65,47 +65,62 @@ each stage of every buffer (``benches/quad_power.py``). A stage's supply carries
 the charge of the node it drives and the crowbar current of its drivers. The
 first column comes from the same breakdown, run by hand on the six-buffer drawing
 of commit e68a298, in which a feedback buffer and a dummy stood beside the four
-phase buffers; the second is the buffer as drawn now.
+phase buffers. The second is the four-buffer drawing with 0.5 um tails at
+225 uA (commit c570525), and the third the buffer as drawn now, with 1 um tails
+at 225 uA.
 
 .. list-table:: Power of one phase buffer at tt (mW), ``quad`` bench, extracted
    :header-rows: 1
 
    * - stage
      - six-buffer drawing
-     - four-buffer drawing
+     - 0.5 um tails
+     - 1 um tails
    * - amplifiers (two tails)
      - 0.54 (150 uA each)
      - 0.84 (225 uA each)
+     - 0.80 (222 uA each)
    * - first inverters, both chains
      - 0.67
+     - 0.63
      - 0.63
    * - stage 2, both chains
      - 0.49
      - 0.43
+     - 0.43
    * - stage 2 keepers
      - 0.06
+     - 0.05
      - 0.05
    * - stage 3 and its keepers
      - 0.60
      - 0.24
+     - 0.24
    * - output into 50 fF
      - 0.45
+     - 0.41
      - 0.41
    * - tap (17 fF on ck0, none on the others)
      - none
      - 0.13 and 0.03
+     - 0.13 and 0.03
    * - one phase buffer
      - 2.81
      - 2.72 (ck0), 2.63
+     - 2.68 (ck0), 2.58
    * - all buffers
      - 16.4 (``divider`` bench)
      - 10.60
+     - 10.42 (10.43 in the ``divider`` bench)
 
 The first inverters sit at their trip point and see a 0.44 V input swing, so both
 of their devices conduct for much of the cycle. The savings came from the two
 buffers that drove no phase, from the output and chain a's stage 3, which hardly
-move the phases, and from chain b's stage 3, while half again as much tail
-current went back in for the phase spread (next sections).
+move the phases, and from chain b's stage 3. Half again as much tail current
+went back in for the phase spread. Tails 1 um long can give it up again for the
+same sigma, but we keep it for more margin in the phase (last section of the
+trade below). The third column is from ``make quadrature-power`` on the drawing
+of commit 4d9bb4c.
 
 Where the phase sigma comes from
 --------------------------------
@@ -125,57 +140,69 @@ shifts count once for each of the four phases.
    * - block
      - group
      - first four-buffer drawing (deg)
-     - as drawn now (deg)
+     - 0.5 um tails (deg)
+     - 1 um tails, as drawn now (deg)
    * - buffer
      - first inverters
      - 0.63
      - 0.32
+     - 0.33
    * - buffer
      - stages 2, 3 and output
      - 0.45
+     - 0.47
      - 0.47
    * - buffer
      - feedback resistors
      - 0.39
      - 0.31
+     - 0.32
    * - buffer
      - tails
      - 0.33
      - 0.48
+     - 0.22
    * - buffer
      - mirror loads
      - 0.32
      - 0.23
+     - 0.18
    * - buffer
      - keepers
      - 0.17
+     - 0.10
      - 0.10
    * - buffer
      - input pairs
      - 0.12
      - 0.19
+     - 0.18
    * - divide-by-2
      - latch clock pairs
      - 0.31
      - 0.29
+     - 0.30
    * - divide-by-2
      - latch loads
      - 0.09
+     - 0.12
      - 0.12
    * - all
      - linear model: mean, sigma, mean plus three sigma
      - 1.31, 0.62, 3.16
      - 1.14, 0.54, 2.75
+     - 1.00, 0.47, 2.42
 
 The first inverters carried the largest share. Their self-bias holds the average
 of the inverter's output at the input, not the trip point, so about 0.4 of each
 inverter's offset stays, on a 3.7 mV/ps input edge. Chain a's nfets there were
 the two largest single devices, so they are now 0.3 um long at twice the width.
-In the buffer as drawn the tails and the later stages carry half of the
-variance between them, and no group more than 27 %, so no single change can take
-much more off. The figures of the second column come from the run of
-``make quadrature-sigma`` on the drawing of commit d9a396b; the first column from
-the same script on the first four-buffer drawing.
+With 0.5 um tails the tails and the later stages carried half of the variance
+between them. The 1 um tails carry 8 %, and the later stages alone a third, so
+the next step would be there, at a cost in power. The second column comes from
+the run of ``make quadrature-sigma`` on the drawing of commit d9a396b, the third
+from the run on that of 4d9bb4c, and the first from the same script on the first
+four-buffer drawing.
 
 Power against sigma
 -------------------
@@ -288,35 +315,143 @@ have. The second group starts from that drawing.
      - 0.595
      - 1.11, 0.53, 2.69
 
-Tail area and current are the strongest levers: tails 1.5 times as wide take
-about 10 % off the sigma for 1.0 mW, twice as wide about 30 %, and four times
-the area of chain a's first nfets 8 % for 0.57 mW. Widening the whole first
-inverters, lengthening their pfets, shortening the tails or enlarging the mirror
-loads made the sigma worse, because an edge slowed or a current matched worse.
-A third less sigma than the first drawing, which the 3-sigma row would need on
-the ``divider`` bench, costs about the tails' twofold current and area, which
-the drawn amplifier row cannot hold.
+Tail area and current were the strongest levers in these two groups: tails
+1.5 times as wide took about 10 % off the sigma for 1.0 mW, twice as wide about
+30 %, and four times the area of chain a's first nfets 8 % for 0.57 mW.
+Widening the whole first inverters, lengthening their pfets, shortening the
+tails or enlarging the mirror loads made the sigma worse, because an edge
+slowed or a current matched worse. Wider tails than 6 um did not fit the
+amplifier row under the tracks.
 
-The drawn buffer (last row) draws 10.60 mW at tt in the ``divider`` bench, over
-the 9.6 mW budget: the phase rows of the specification come first. Its own
-linear model (previous section) reads mean 1.14, sigma 0.54 and mean plus three
-sigma 2.75 degrees with the ``quad`` drive.
-Over the 20 samples of the ``divider`` bench (drawn blocks extracted, the tank at
-3.2 and 3.184 GHz; single-bench run of commit d9a396b at the three corners) its
-phase error reads worst 2.40, 2.57 and 2.31 degrees, mean 1.18, 1.14 and 1.17
-and sigma 0.63, 0.64 and 0.59 at tt, ss_hot and ff_cold, so mean plus three
-sigma is 3.07, 3.06 and 2.95 degrees. Its duty error reads at most 0.76, 1.09
-and 0.40 %. The crossings read at most 0.06 degree and 0.64 % with nominal
-devices.
+The drawing of commit c570525 took the last row of the second group. It drew
+10.60 mW at tt in the ``divider`` bench, over the 9.6 mW budget, and its 20
+samples there read worst 2.40, 2.57 and 2.31 degrees, mean 1.18, 1.14 and 1.17
+and sigma 0.63, 0.64 and 0.59 at tt, ss_hot and ff_cold (whole run of commit
+369b795), so mean plus three sigma was 3.06, 3.06 and 2.94 degrees.
+
+The third group makes the tails longer rather than wider. A 1 um tail has more
+area at the same current and fits the row's height when it is split into six
+short units, and the row grows along the cell instead. At the same current a
+1 um tail takes about a seventh off the sigma, and at two thirds of the current
+it keeps the 0.5 um tail's sigma for 1.1 mW less.
+
+.. list-table:: Tail designs from the drawing of commit c570525, tt, linear model
+   :header-rows: 1
+
+   * - tails
+     - four buffers (mW)
+     - phase error mean, sigma, mean plus three sigma (deg)
+   * - 0.5 um, 225 uA (drawn in c570525)
+     - 10.60
+     - 1.14, 0.54, 2.75
+   * - 1 um at the same width to length ratio, about 300 uA, four times the area
+     - 11.69
+     - 0.89, 0.42, 2.15
+   * - 1 um, 225 uA, three times the area
+     - 10.61
+     - 0.99, 0.47, 2.39
+   * - 1 um, about 190 uA
+     - 10.08
+     - 1.05, 0.50, 2.55
+   * - 1 um, about 150 uA, twice the area
+     - 9.51
+     - 1.13, 0.54, 2.74
+
+Two of these were drawn as six units a tail, alternating a and b along the row
+and mirrored about its centre, and run in the ``divider`` bench (20 samples,
+drawn blocks extracted, the tank at 3.2 and 3.184 GHz, tt, ss_hot and
+ff_cold). The 225 uA drawing is the buffer as drawn now (commit 4d9bb4c).
+
+.. list-table:: Drawn tails in the ``divider`` bench, 20 samples, extracted
+   :header-rows: 1
+
+   * - tails
+     - four buffers at tt (mW)
+     - phase error mean (deg)
+     - sigma (deg)
+     - worst sample (deg)
+   * - 0.5 um, 225 uA (c570525)
+     - 10.61
+     - 1.18, 1.14, 1.17
+     - 0.63, 0.64, 0.59
+     - 2.40, 2.57, 2.31
+   * - 1 um, 225 uA, six 4.5 um units (drawn)
+     - 10.43
+     - 1.02, 1.13, 0.90
+     - 0.39, 0.41, 0.38
+     - 1.80, 1.76, 1.78
+   * - 1 um, about 150 uA, six 3 um units (88ba014)
+     - 9.45
+     - 1.16, 1.29, 1.06
+     - 0.41, 0.41, 0.43
+     - 1.87, 1.97, 1.91
+
+The two 1 um drawings have the same devices in the same order, so their samples
+are the same draws and compare directly: the 150 uA tails cost about 4 % of
+sigma and 0.14 degree of mean for 1.0 mW. The 0.5 um drawing has six fewer tail
+devices, so its samples are other draws. The 150 uA drawing met the power
+budget and every row on its 20 samples, but its 200 samples (next section)
+read a sigma of 0.62 degree, as the linear model said, and mean plus three
+sigma of 3.05 and 3.17 degrees. Its 20 draws were a lucky set, so the buffer
+keeps 225 uA and stays over its power budget, where the phase rows come first.
+
+With the drawn 225 uA tails the duty error reads at most 0.68, 0.99 and 0.50 %
+over the 20 samples, and the crossings at most 0.06 degree and 0.35 % with
+nominal devices. These figures come from single-bench runs of the two drawings
+(``signoff sim signoff/sscg.toml divider``).
 
 Over 200 samples
 ----------------
 
 ``make quadrature-yield`` runs the ``divider`` bench over 200 samples at tt and
-ss_hot. It has not been run on this drawing. The bench's own band and voltage
-search brings a run to about 115 CPU-s with the drawn blocks, so the 400 runs
-take about 13 CPU-hours, an hour and a half on 8 cores. Until it has run, the
-spread rests on the 20 samples of each corner above and on the linear model.
+ss_hot, with its crossings. It was run on the drawn buffer (commit 4d9bb4c) and
+on the 150 uA tails before it (commit 88ba014), each on its own with nothing
+else on the machine's 8 cores but the one-sigma runs above. Each took about 44
+minutes and 320 CPU-minutes for 410 runs (46 CPU-s a run).
+
+.. list-table:: Phase error over 200 samples, ``divider`` bench, extracted (deg)
+   :header-rows: 1
+
+   * - tails
+     - corner
+     - mean
+     - sigma
+     - mean plus three sigma
+     - worst
+     - samples over 2.5, over 3.0
+   * - 1 um, 225 uA (drawn)
+     - tt
+     - 1.07
+     - 0.56
+     - 2.75
+     - 2.80
+     - 3, 0
+   * - 1 um, 225 uA (drawn)
+     - ss_hot
+     - 1.17
+     - 0.58
+     - 2.90
+     - 2.79
+     - 5, 0
+   * - 1 um, about 150 uA
+     - tt
+     - 1.20
+     - 0.62
+     - 3.05
+     - 3.07
+     - 5, 1
+   * - 1 um, about 150 uA
+     - ss_hot
+     - 1.30
+     - 0.62
+     - 3.17
+     - 3.24
+     - 11, 1
+
+The drawn buffer's duty error reads at most 0.76 and 1.13 % (mean 0.40 and
+0.67 %) at tt and ss_hot. Its 20-sample rows in CI read a sigma of 0.39 to 0.41
+degree against 0.56 to 0.58 here, so the 20 draws of the bench lie on the
+narrow side, and ss_hot's 200-sample margin to the 3-sigma goal is 0.1 degree.
 
 Supply difference between the I and Q sides
 -------------------------------------------
@@ -326,9 +461,11 @@ sides of the divide-by-2. ``make quadrature-supply`` runs the ``quad`` deck at t
 with nominal devices on the drawing that CI builds, once on one supply and once
 with the Q buffers' supply 10 mV above the I buffers' (``benches/quad_supply.py``).
 On the drawing of 38d590a it moved ck90 and ck270 by 1.16 degrees against ck0 and
-ck180 (largest departure 0.10 degree on one supply, 1.26 degrees split). That is
-0.12 degree a millivolt, so the two sides must not differ by more than a fraction
-of a millivolt. Swapping an I and a Q buffer between the sides would not help:
+ck180 (largest departure 0.10 degree on one supply, 1.26 degrees split). On the
+drawing of 4d9bb4c it moves them by 1.19 degrees (0.10 degree on one supply,
+1.30 degrees split), and by 1.53 degrees on that of 88ba014, whose tails ran at
+two thirds of the current. That is 0.12 to 0.15 degree a millivolt, so the two sides must not differ by more than a fraction of
+a millivolt. Swapping an I and a Q buffer between the sides would not help:
 whichever two buffers share a side, a common delay there gives the same phase
 error. The same 0.2 ps/mV moves all four edges together when the one supply
 moves, so noise on the buffers' supply becomes edge jitter, which the jitter
@@ -361,7 +498,10 @@ The buffer's rails are now metal1, metal2 and metal3 together, 0.8 um each, for
 4.2 mA. The hottest case that the corners allow, fast devices at 125 °C and 1.89
 V, puts a buffer at 2.15 mA and the divide-by-2 at 4.13 mA (``divider`` bench
 crossings, single-bench run of commit d9a396b), and the stack feeds in the
-divide-by-2's cell are sized for those currents by hand:
+divide-by-2's cell are sized for those currents by hand. With 1 um tails the
+same crossing puts a buffer at 2.09 mA and the divide-by-2 at 4.14 mA
+(single-bench run of the drawing of commit 4d9bb4c), so the figures below, at
+2.15 mA a buffer, still hold:
 
 .. list-table:: Stack feeds at 125 °C, fast devices at 1.89 V
    :header-rows: 1

@@ -84,11 +84,13 @@ The divider bench finds, in its own deck and at its own 3 ps step, the band that
 the control logic's band search and band check pick at the corner and a control
 voltage that puts the tank within 0.1 % of 3.2 GHz, and again of 3.184 GHz, the
 bottom of the spread. It prints the tank frequency of each point, and the worse
-of the two points is the figure. The four phase buffers now draw 10.60 mW at tt
-against their 9.6 mW budget, and their phase error's mean plus three sigma is
-3.06 degrees at tt and ss_hot, so both project rows stand in `signoff/pending`: the phase
-rows of the specification came first. `doc/quadrature.rst` gives where the
-power and the sigma go and the designs that were tried.
+of the two points is the figure. The phase buffers' tails are six 1 um units at
+225 uA, which take about a seventh off the phase sigma of the earlier 0.5 um
+tails for no power. The four buffers draw 10.43 mW at tt against their 9.6 mW
+budget, which stays in `signoff/pending`: 1 um tails at two thirds of the
+current met the budget, but over 200 samples their phase error's mean plus
+three sigma read 3.05 and 3.17 degrees against 3.0. `doc/quadrature.rst` gives where the power and the sigma go, the designs
+that were tried, and the 200-sample run of `make quadrature-yield`.
 
 The model's agreement with the transistors is not met, and it got worse when the
 blocks were drawn. With the bands moved up by the smaller fixed tank capacitor,
@@ -169,7 +171,7 @@ netlists.
 | cell | size (um) | area (um²) | wiring (fF) | drawing |
 |---|---|---|---|---|
 | div2 | 49 x 78.4 | 3841.6 | 288.1 | `doc/plots/layout_div2.png` |
-| qbuf | 44.4 x 27 | 1198.8 | 182.4 | `doc/plots/layout_qbuf.png` |
+| qbuf | 60.6 x 27 | 1636.2 | 208.2 | `doc/plots/layout_qbuf.png` |
 
 Area and wiring are signoff's `CELL.area_um2` and `CELL.wiring_fF` from the
 quadrature run. The divider's two latches are mirror images, with the clock,
@@ -180,7 +182,7 @@ edge, the I and Q lines, shielded by vss, to two buffer slots on each side, and
 the supply feeds of both buffer stacks. The two buffers of a stack stand back
 to back on one vdd rail, and every buffer's vdd and vss come through alike
 straps from pins at the cell's centre, so that the I and Q sides see the same
-supply (a 10 mV difference would move the Q phases by 1.37 degrees). The route
+supply (a 10 mV difference would move the Q phases by 1.19 degrees, `make quadrature-supply`). The route
 from the VCO's tank to the divider's pins lies between cells and is a 3 fF
 estimate a side in the decks.
 
