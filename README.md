@@ -22,9 +22,9 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 369b795 on a clean clone
+The figures come from the whole `.ci/run` of commit ce03a23 on a clean clone
 with an empty HOME: both configurations with every corner, sample and fault,
-35.8 minutes on 8 cores and 234 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
+41.2 minutes on 8 cores and 270 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -39,22 +39,22 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | least band overlap between 0.55 and 1.15 V (MHz) | goal 24 | 29.2 | 24.6 | 34.8 | `vco`, extracted |
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of a VCO or band-switch device (V) | at most 1.95 | 1.81, 1.81, 1.41 | 1.71, 1.71, 1.41 | 1.90, 1.90, 1.44 | `vco`, extracted |
 | vctrl ripple at 6.4 GHz (mV) | reported | 9.2 | 7.4 | 8.3 | `vco_ripple`, VCO with the filter, extracted |
-| quadrature phase error (deg) | at most 3.0 | 2.40 | 2.57 | 2.31 | `divider`, tank at 3.2 and 3.184 GHz, 20 samples, extracted |
-| its mean and sigma over the 20 samples (deg) | sigma reported | 1.18, 0.63 | 1.14, 0.64 | 1.17, 0.59 | `divider` |
-| its mean plus three sigma (deg) | at most 3.0 (project row) | 3.06 | 3.06 | 2.94 | `divider`, not met (below) |
-| the same from an ideal tank drive (deg) | at most 3.0 | 2.21 | 2.25 | 2.17 | `quad` (quadrature configuration), 20 samples, extracted |
-| duty-cycle error (%) | at most 2.0 | 0.76 | 1.09 | 0.39 | `divider`, 20 samples, extracted |
-| four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.61 | | | `divider`, extracted, not met (below) |
-| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.5 | 23.5 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
+| quadrature phase error (deg) | at most 3.0 | 1.80 | 1.76 | 1.78 | `divider`, tank at 3.2 and 3.184 GHz, 20 samples, extracted |
+| its mean and sigma over the 20 samples (deg) | sigma reported | 1.02, 0.39 | 1.13, 0.41 | 0.90, 0.38 | `divider`; over 200 samples 1.07, 0.56 at tt and 1.17, 0.58 at ss_hot (`make quadrature-yield`) |
+| its mean plus three sigma (deg) | at most 3.0 (project row) | 2.19 | 2.36 | 2.04 | `divider`; over 200 samples 2.75 at tt and 2.90 at ss_hot |
+| the same from an ideal tank drive (deg) | at most 3.0 | 1.85 | 2.10 | 1.55 | `quad` (quadrature configuration), 20 samples, extracted |
+| duty-cycle error (%) | at most 2.0 | 0.68 | 0.99 | 0.50 | `divider`, 20 samples, extracted |
+| four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.43 | | | `divider`, extracted, not met (below) |
+| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.6 | 23.5 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
 | peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.71 | 11.70 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
 | the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
 | integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.54 | 0.53 | `model`, noise budget (estimate) |
-| crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.6 | 0.89, 55.2 | `model`, fitted loop values |
+| crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.7 | 0.89, 55.2 | `model`, fitted loop values |
 | frequency error at the end of the settling run (ppm) | at most 20 | 0.055 | 0.025 | 0.069 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
 | static phase error after trim (ps) | stretch 15 | 5.32 | 6.39 | 3.59 | `loop`, settling run, last microsecond |
 | ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
 | sign of the correction of a planted lag | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode, extracted |
-| model against transistors, step response (% of its peak) | at most 20 | 95.0 | 15.4 | 328.6 | `loop`, not met (below) |
+| model against transistors, step response (% of its peak) | at most 20 | 93.4 | 17.0 | 322.2 | `loop`, not met (below) |
 | MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd`, clocked by an extracted buffer's tap |
 | counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter`, schematic |
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
@@ -77,7 +77,7 @@ The slow-and-cold and fast-and-hot crossings (ss at -40 °C, ff at 125 °C, each
 at 1.71 and 1.89 V) are rows of their own for the VCO, divider (no mismatch),
 MMD, pump and preset buffer benches, and all pass in the same run: fmin at most
 3.092 GHz, fmax at least 3.307 GHz, overlap at least 89.7 %, device voltages at
-most 1.91 V, phase error at most 0.06 degree and duty error at most 0.29 % at
+most 1.91 V, phase error at most 0.06 degree and duty error at most 0.35 % at
 3.2 GHz, pump mismatch at most 2.3 %, buffer settling at most 295 ns.
 
 The divider bench finds, in its own deck and at its own 3 ps step, the band that
@@ -96,7 +96,7 @@ The model's agreement with the transistors is not met, and it got worse when the
 blocks were drawn. With the bands moved up by the smaller fixed tank capacitor,
 the lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running
 VCO reads 310 to 1560 ppm below the model's fitted tuning curve, and the ten
-cycles read 95.0, 15.4 and 328.6 % (vctrl form). On the schematic the same
+cycles read 93.4, 17.0 and 322.2 % (vctrl form). On the schematic the same
 comparison read 15.9, 20.1 and 23.8 % after three recorded attempts, so the row
 stays in `signoff/pending`.
 
@@ -121,19 +121,23 @@ yet. They wait for their benches and stand in `signoff/pending`.
 
 ## Cost of a run
 
-The whole `.ci/run` of commit 369b795 on a clean clone, with an empty HOME and
-nothing else running on 8 cores, took 35.8 minutes and 233.8 CPU-minutes (user
-13,801 s and system 225 s of `/usr/bin/time -v`). The phases are signoff's own
-wall-clock times; the rest of the run installs, builds the layouts and the
-co-simulation image, and runs pytest and the logic testbenches.
+The whole `.ci/run` of commit ce03a23 on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 41.2 minutes and 270.4 CPU-minutes (user
+15,971 s and system 254 s of `/usr/bin/time -v`), over the 250 CPU-minutes that
+a run should keep to (`signoff/pending`). The machine's speed moved a lot that
+day: the 60 identical `quad` runs of the quadrature configuration took 7.7 CPU-s
+each an hour before that run, 9.3 in it and 11.4 an hour after, and the blocks
+that did not change (`vco`, `counter`, `pump`, faults) took 10 to 20 % more CPU
+than in the whole run of commit c570525 (223.7 CPU-minutes). The phases are
+signoff's own wall-clock times; the rest of the run installs, builds the
+layouts and the co-simulation image, and runs pytest and the logic testbenches.
 
 | configuration, phase | what runs | wall time (s) |
 |---|---|---|
-| quadrature: drc, lvs, pex, lef | the two drawn cells | 7 |
-| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 67 |
-| quadrature: faults | one layout fault | 2 |
-| sscg: spec | every bench at every corner, sample and crossing | 1615 |
-| sscg: faults | three faults, each rerunning its row at every corner | 349 |
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 80 |
+| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 12 |
+| sscg: spec | every bench at every corner, sample and crossing | 1850 |
+| sscg: faults | three faults, each rerunning its row at every corner | 406 |
 
 Each bench's CPU comes from its own prints in that run: `cpu_s` of every block
 bench run, and the `cpu` lines of the loop and model benches (their ngspice,
@@ -141,22 +145,22 @@ Verilator and OpenVAF children).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| `loop` | tt, ss_hot, ff_cold | 56.1 (18.5, 17.4, 20.2) |
-| `model` | tt, ss_hot, ff_cold | 58.1 (18.1, 17.8, 22.2) |
-| `divider` | 20 samples at three corners, four crossings, tt | 54.3 (65 runs, 50 s a run) |
-| `vco` | three corners, four crossings | 19.4 |
-| `counter` | three corners | 9.1 |
-| `quad` (quadrature) | 20 samples at three corners | 7.8 |
-| `mmd` | three corners, four crossings | 6.5 |
-| `pump` | three corners, four crossings | 3.5 |
-| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 1.8 |
-| fault `band_switch_gate_tied` | `vco` at three corners | 8.4 |
-| fault `pump_steering_swapped` | `pump` at three corners | 1.7 |
-| the rest | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 7.2 |
+| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) |
+| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) |
+| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) |
+| `vco` | three corners, four crossings | 21.4 |
+| `counter` | three corners | 10.9 |
+| `quad` (quadrature) | 20 samples at three corners | 9.3 |
+| `mmd` | three corners, four crossings | 6.9 |
+| `pump` | three corners, four crossings | 4.0 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.9 |
+| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 |
 
-`make` on a fresh clone with an empty HOME ran the loop bench at tt in 5.8
-minutes of wall time and 13.7 CPU-minutes, printing a line as each simulation
-started and ended.
+`make` on a fresh clone with an empty HOME, after that run, ran the loop bench
+at tt in 7.9 minutes of wall time and 19.2 CPU-minutes (5.8 and 13.7 after the
+run of c570525), printing a line as each simulation started and ended.
 
 ## Layout
 
