@@ -16,7 +16,7 @@ xm5 amp_b inp common_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * tails, 225 uA each, six 1 um long units
 * Length, not width, buys the phase sigma here: three times the area of 0.5 um
 * units at the same current takes about a seventh off it. At two thirds of the
-* current they met the power budget with no less sigma, over 200 samples. The
+* current they met the power budget, but 200 samples then read the old sigma. The
 * ratio to the 0.5 um ibias_cml diode moves a little with corner. mult matches
 * m so that the kit scales the mismatch of the six units.
 xm3 common_a ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 m=6 mult=6 ad=1.31 as=1.31 pd=9.58 ps=9.58

@@ -288,7 +288,7 @@ Buffers over their power budget while the sigma held them
   225 uA, which takes about a seventh off the sigma at 10.43 mW, and the power
   row stays pending (``doc/quadrature.rst``).
 
-Twenty samples read a third less sigma than they had
+Twenty samples read a third less sigma than 200 did
   The 150 uA drawing's 20 samples read a sigma of 0.41 degree against 0.63 for
   the drawing before, whose tail devices were fewer, so its draws were others.
   Over 200 samples it read 0.62. A change is now judged on the one-sigma runs

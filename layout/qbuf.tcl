@@ -9,13 +9,18 @@ load qbuf
 # with its sources led out to the rails, so gate and drain lines stay short.
 # The height leaves room for pfet units up to 11.25 um.
 set height 27.0
-set width 60.6
 set rail 0.8
 set nmos_base 1.5
 set load_base 11.0
 set inverter_nmos_top 11.2
 set inverter_pmos_base 14.2
-set centre 19.8
+
+# Row positions follow the tail row, so the tails' count and pitch set the width
+set tail_pitch 2.0
+set tails_per_half 6
+set centre [expr {5.2 + $tail_pitch * ($tails_per_half - 1) + 4.6}]
+set chains [expr {$centre + 21.6}]
+set width [expr {$chains + 19.2}]
 
 # Net tracks in the channel, metal2, 0.5 um apart
 # Tracks are drawn 0.2 um wide, only the vias 0.3 um, so neighbours keep
@@ -171,8 +176,8 @@ rect psc 0.45 0.25 [expr {$width - 0.45}] 0.55
 rect li 0.3 0.15 [expr {$width - 0.3}] 0.65
 rect mcon 0.45 0.25 [expr {$width - 0.45}] 0.55
 rect nwell 0.2 [expr {$height - 1.2}] [expr {$width - 0.2}] $height
-rect nwell 14.4 10.3 25.2 $height
-rect nwell 41.4 13.5 [expr {$width - 0.2}] $height
+rect nwell [expr {$centre - 5.4}] 10.3 [expr {$centre + 5.4}] $height
+rect nwell $chains 13.5 [expr {$width - 0.2}] $height
 # the top tap row sits on the rail's centre line, as the bottom one does, so a
 # buffer flipped onto this one's rail shares its contacts
 rect nsd 0.5 [expr {$height - 0.6}] [expr {$width - 0.5}] [expr {$height - 0.2}]
@@ -184,12 +189,12 @@ rect mcon 0.65 [expr {$height - 0.5}] [expr {$width - 0.65}] [expr {$height - 0.
 # The taller inverter pfets pushed the top row just past 15 um from the
 # load pfets (latch-up rule LU.3), so the amplifier's wells get their own.
 set low_tap [expr {$height - 1.45}]
-rect nwell 0.2 [expr {$low_tap - 0.4}] 41.4 [expr {$height - 1.0}]
-rect nsd 0.5 [expr {$low_tap - 0.2}] 40.8 [expr {$low_tap + 0.2}]
-rect nsc 0.65 [expr {$low_tap - 0.1}] 40.65 [expr {$low_tap + 0.1}]
-rect li 0.5 [expr {$low_tap - 0.2}] 40.8 [expr {$low_tap + 0.2}]
-rect mcon 0.65 [expr {$low_tap - 0.1}] 40.65 [expr {$low_tap + 0.1}]
-rect m1 0.5 [expr {$low_tap - 0.2}] 40.8 [expr {$height - $rail + 0.05}]
+rect nwell 0.2 [expr {$low_tap - 0.4}] $chains [expr {$height - 1.0}]
+rect nsd 0.5 [expr {$low_tap - 0.2}] [expr {$chains - 0.6}] [expr {$low_tap + 0.2}]
+rect nsc 0.65 [expr {$low_tap - 0.1}] [expr {$chains - 0.75}] [expr {$low_tap + 0.1}]
+rect li 0.5 [expr {$low_tap - 0.2}] [expr {$chains - 0.6}] [expr {$low_tap + 0.2}]
+rect mcon 0.65 [expr {$low_tap - 0.1}] [expr {$chains - 0.75}] [expr {$low_tap + 0.1}]
+rect m1 0.5 [expr {$low_tap - 0.2}] [expr {$chains - 0.6}] [expr {$height - $rail + 0.05}]
 
 # Input pins and their jogs up to the tracks
 rect m2 0 3.8 0.96 4.2
@@ -212,10 +217,17 @@ tap ibias 2.4
 # The row is mirrored about the centre, half a to the left and half b to the
 # right, and the tails alternate a b a b a b | b a b a b a so both halves
 # share the same spread of threshold along the row. Gates run inp inn | inp inn.
-dummy dummy_left nfet_01v8 4.5 1 3.2 $nmos_base -1
-dummy dummy_right nfet_01v8 4.5 1 36.4 $nmos_base 1
+set tail_places {}
+for {set unit 0} {$unit < $tails_per_half} {incr unit} {
+    lappend tail_places [expr {5.2 + $tail_pitch * $unit}] [expr {$unit % 2 ? "b" : "a"}]
+}
+for {set unit 0} {$unit < $tails_per_half} {incr unit} {
+    lappend tail_places [expr {$centre + 4.6 + $tail_pitch * $unit}] [expr {$unit % 2 ? "a" : "b"}]
+}
+dummy dummy_left nfet_01v8 4.5 1 [expr {5.2 - $tail_pitch}] $nmos_base -1
+dummy dummy_right nfet_01v8 4.5 1 [expr {$centre + 4.6 + $tail_pitch * $tails_per_half}] $nmos_base 1
 set index 0
-foreach {x half} {5.2 a 7.2 b 9.2 a 11.2 b 13.2 a 15.2 b 24.4 b 26.4 a 28.4 b 30.4 a 32.4 b 34.4 a} {
+foreach {x half} $tail_places {
     set side [expr {$x < $centre ? 1 : -1}]
     lassign [unit tail$index nfet_01v8 4.5 1 $x $nmos_base] bottom top pad
     to_rail nfet_01v8 1 $x [expr {-$side}] $bottom $top
@@ -231,12 +243,13 @@ foreach {x half} {5.2 a 7.2 b 9.2 a 11.2 b 13.2 a 15.2 b 24.4 b 26.4 a 28.4 b 30
 # Input pairs and their mirror loads, one column each
 # Every pair gate line runs up to the inn track so all four are alike. The
 # drains face outwards, as amp_a and amp_b would couple along the column.
-foreach {x pair load input drain mirror common} {
-    17.4 xm1 xm7  inp mirror_a mirror_a common_a
-    19.0 xm2 xm8  inn amp_a    mirror_a common_a
-    20.6 xm5 xm10 inp amp_b    mirror_b common_b
-    22.2 xm4 xm9  inn mirror_b mirror_b common_b
+foreach {offset pair load input drain mirror common} {
+    -2.4 xm1 xm7  inp mirror_a mirror_a common_a
+    -0.8 xm2 xm8  inn amp_a    mirror_a common_a
+    0.8  xm5 xm10 inp amp_b    mirror_b common_b
+    2.4  xm4 xm9  inn mirror_b mirror_b common_b
 } {
+    set x [expr {$centre + $offset}]
     set side [expr {$x < $centre ? -1 : 1}]
     lassign [unit $pair nfet_01v8 4 0.15 $x $nmos_base] nbottom ntop npad
     lassign [unit $load pfet_01v8_lvt 6 0.35 $x $load_base] pbottom ptop ppad
@@ -255,14 +268,17 @@ foreach {x pair load input drain mirror common} {
     via1 $end [track $common]
     tap $common $end
 }
-tap inp 22.2
-dummy load_left pfet_01v8_lvt 6 0.35 15.8 $load_base -1
-dummy load_right pfet_01v8_lvt 6 0.35 23.8 $load_base 1
+tap inp [expr {$centre + 2.4}]
+dummy load_left pfet_01v8_lvt 6 0.35 [expr {$centre - 4.0}] $load_base -1
+dummy load_right pfet_01v8_lvt 6 0.35 [expr {$centre + 4.0}] $load_base 1
 
 # Coupling capacitors above the loads, placed as mirror images
 # The top plate (metal4) takes the amplifier output and the bottom plate
 # (metal3) the inverter gate, each dropping to its track on a finger.
-foreach {half left top_x bottom_x} {a 11.29 16.8 18.6 b 20.45 22.8 21.0} {
+foreach {half left top_x bottom_x} {a -8.51 -3.0 -1.2 b 0.65 3.0 1.2} {
+    set left [expr {$centre + $left}]
+    set top_x [expr {$centre + $top_x}]
+    set bottom_x [expr {$centre + $bottom_x}]
     box [um $left] [um 17.6] [um $left] [um 17.6]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc$half w 6 l 6
     set y [track amp_$half]
@@ -284,7 +300,8 @@ foreach {half left top_x bottom_x} {a 11.29 16.8 18.6 b 20.45 22.8 21.0} {
 # so the long feed hangs on the low impedance side. The feeds face away from
 # each other and both run to the higher track, so a and b load alike.
 set feed_top [expr {max([track stage1_a], [track stage1_b]) + 0.16}]
-foreach {half x side} {a 38.8 -1 b 40.4 1} {
+foreach {half x side} {a -2.6 -1 b -1.0 1} {
+    set x [expr {$chains + $x}]
     box [um [expr {$x - 0.175}]] [um 1.25] [um [expr {$x - 0.175}]] [um 1.25]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rf$half l 10 guard 0
     set y [track gate_$half]
@@ -322,7 +339,7 @@ foreach {name nw nl pw input output} {
     o2   2.25 0.15 5.625 stage3_a out
     t    1.5  0.15 3.75  out      tap
 } {
-    set x [expr {43.6 + 1.2 * $column}]
+    set x [expr {$chains + 2.2 + 1.2 * $column}]
     lassign [unit n$name nfet_01v8 $nw $nl $x [expr {$inverter_nmos_top - $nw}]] nbottom ntop npad
     lassign [unit p$name pfet_01v8 $pw 0.15 $x $inverter_pmos_base] pbottom ptop ppad
     to_rail nfet_01v8 $nl $x -1 $nbottom $ntop
@@ -336,8 +353,8 @@ foreach {name nw nl pw input output} {
     tap $output $end
     incr column
 }
-dummy n_left nfet_01v8 6 0.3 42.4 [expr {$inverter_nmos_top - 6}] -1
-dummy p_left pfet_01v8 7.5 0.15 42.4 $inverter_pmos_base -1
+dummy n_left nfet_01v8 6 0.3 [expr {$chains + 1.0}] [expr {$inverter_nmos_top - 6}] -1
+dummy p_left pfet_01v8 7.5 0.15 [expr {$chains + 1.0}] $inverter_pmos_base -1
 set x [expr {$width - 1.4}]
 dummy n_right nfet_01v8 1.5 0.15 $x [expr {$inverter_nmos_top - 1.5}] 1
 dummy p_right pfet_01v8 3.75 0.15 $x $inverter_pmos_base 1
