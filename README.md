@@ -128,7 +128,9 @@ a run should keep to (`signoff/pending`). The machine's speed moved a lot that
 day: the 60 identical `quad` runs of the quadrature configuration took 7.7 CPU-s
 each an hour before that run, 9.3 in it and 11.4 an hour after, and the blocks
 that did not change (`vco`, `counter`, `pump`, faults) took 10 to 20 % more CPU
-than in the whole run of commit c570525 (223.7 CPU-minutes). The phases are
+than in the whole run of commit c570525 (223.7 CPU-minutes). The whole run of
+commit f4a3afc, whose drawing and figures are the same, took 38.4 minutes and
+253.6 CPU-minutes. The phases are
 signoff's own wall-clock times; the rest of the run installs, builds the
 layouts and the co-simulation image, and runs pytest and the logic testbenches.
 
