@@ -82,6 +82,9 @@ cck270 ck270 0 50f
 * MMD clock input: the first 2/3 cell's clock gates and their route
 cmmd mmd_clock 0 17f
 
+* KLU, for speed
+.option klu
+
 .control
 set num_threads=1
 * keep each run's initial solution out of the log

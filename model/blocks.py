@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import measure
-from model.corner import (BAND_BITS, PRESET_V, TRIM_REFERENCE_HZ_PER_V, VCTRL_FIT_POINTS, BenchError,
+from model.corner import (BAND_BITS, PRESET_V, TRIM_REFERENCE_HZ_PER_V, VCO_STEP_S, VCTRL_FIT_POINTS, BenchError,
                           band_ports, band_sources, column, tank_route)
 
 
@@ -27,10 +27,11 @@ def vco_deck(corner, code, voltages, stop_s=16e-9):
             + band_sources(code, vdd)
             + "vcontrol vctrl 0 0.85\n"
             "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
+            ".option klu\n"
             ".control\n"
             f"foreach vc {sweep}\n"
             "  alter vcontrol dc=$vc\n"
-            f"  tran 4p {stop_s:.4e} 0 4p\n"
+            f"  tran {VCO_STEP_S:.0e} {stop_s:.4e} 0 {VCO_STEP_S:.0e}\n"
             "  wrdata vco_$vc v(tp) v(tn)\n"
             "  destroy all\n"
             "end\n"

@@ -25,6 +25,9 @@ BAND_BITS = 16
 VCTRL_FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 SPREAD_BOTTOM_FRACTION = 30148
 NGSPICE_SLOTS = 3
+# Trap runs an LC tank slow by (omega h)^2/12, 1210 ppm at 6 ps, so every deck that measures
+# the VCO's frequency for the model or a transistor loop runs at the loop's own step.
+VCO_STEP_S = 6e-12
 
 # varactor input on vctrl at 0.85 V, tt; the VCO's MIM on vctrl is measured with the filter
 VCO_INPUT_F = 0.5e-12

@@ -8,8 +8,8 @@ import numpy as np
 
 from model import measure
 from model.blocks import vco_deck
-from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_TARGET_HZ, BenchError, band_ports, band_sources,
-                          column, tank_route, trim_sources)
+from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_STEP_S, VCO_TARGET_HZ, BenchError, band_ports,
+                          band_sources, column, tank_route, trim_sources)
 
 BAND_VOLTAGES = (0.55, 0.85, 1.15)
 PUMP_VOLTAGES = (0.55, 0.85, 1.15)
@@ -411,8 +411,9 @@ def lag_deck(corner, code, vctrl_v):
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             + band_sources(code, vdd)
             + "".join(copies)
-            + ".control\n"
-            f"tran 4p {LAG_STOP_S:.6e} 0 4p\n"
+            + ".option klu\n"
+            ".control\n"
+            f"tran {VCO_STEP_S:.0e} {LAG_STOP_S:.6e} 0 {VCO_STEP_S:.0e}\n"
             "wrdata vco_lag v(tp_a) v(tn_a) v(tp_b) v(tn_b)\n"
             ".endc\n.end\n")
 

@@ -11,7 +11,7 @@ import numpy as np
 from model import compare, measure
 from model.blocks import pump_trim
 from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLANTED_LAG_S, PRESET_V,
-                          REFERENCE_HZ, SPREAD_BOTTOM_FRACTION, VCO_INPUT_F, VCO_TARGET_HZ, BenchError,
+                          REFERENCE_HZ, SPREAD_BOTTOM_FRACTION, VCO_INPUT_F, VCO_STEP_S, VCO_TARGET_HZ, BenchError,
                           band_ports, band_sources, column, tank_route, trim_sources)
 
 
@@ -154,7 +154,7 @@ def transistor_deck(corner, tuning, vlock, trim, timing, label, mash=False):
             "* start-up kick into the tank\n"
             "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
             ".control\n"
-            f"tran 6p {stop} 0 6p\n"
+            f"tran {VCO_STEP_S:.0e} {stop} 0 {VCO_STEP_S:.0e}\n"
             f"wrdata {label}.txt v(tp) v(tn) v(div) v(ref) v(vctrl) v(vcp) v(p3) v(p2) v(p1) v(p0) v(bypass)\n"
             ".endc\n.end\n")
 

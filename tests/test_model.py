@@ -165,7 +165,7 @@ def test_pump_deck_holds_the_given_trims(tmp_path):
 
 def test_band_runs_stop_at_their_record(tmp_path):
     text = vco_deck(corner_in(tmp_path), 8, fit.BAND_VOLTAGES, fit.BAND_STOP_S)
-    assert f"tran 4p {fit.BAND_STOP_S:.4e} 0 4p" in text
+    assert f"tran 6e-12 {fit.BAND_STOP_S:.4e} 0 6e-12" in text
     assert fit.BAND_SETTLE_S < fit.BAND_STOP_S
 
 
