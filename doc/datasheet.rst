@@ -550,16 +550,18 @@ Limits marked (project row) are the design's own, beside the specification's.
      - ``divider``, extracted, not met
    * - reference spur (dBc)
      - at most -42
-     -
-     -
-     -
-     - ``spur``, PFD, pump and filter on transistors with the VCO gain
+     - -105.1
+     - -104.5
+     - -105.6
+     - ``spur``, PFD, pump and filter on transistors with the VCO gain, worse
+       trim end (15), schematic with the divide-by-2 extracted
    * - power of the whole IP in lock, phases loaded by 50 fF (mW)
      - at most 32 at tt
+     - 27.65
      -
      -
-     -
-     - ``power``, transistors
+     - ``power``, transistors, divide-by-2 and buffers extracted; logic from
+       synthesis and OpenSTA
    * - lock from reset to 20 ppm, band search and trim included (us)
      - at most 40
      - 24.3
@@ -667,15 +669,22 @@ Limits marked (project row) are the design's own, beside the specification's.
      - 173, 191
      - ``bias``, schematic
 
-The reference spur and the power are measured by the ``spur`` and ``power``
-benches, which are not yet part of the sign-off run, so their rows give the
-limit only.
+The spur and power rows come from the whole run of commit 48e1c97. The spur
+bench finds its own lock point, sets the static phase offset where the pump's
+net charge a cycle is zero at trim 0 and at trim 15, and turns the 100 MHz
+component of vctrl into a sideband with the VCO gain it measured. The power
+bench starts the whole IP in lock at tt with a supply for each block: VCO 7.39,
+divide-by-2 4.14, four buffers 10.52, MMD 0.52, counter 0.30, bias 0.97, pump
+0.69, PFD 0.19 and control logic 2.94 mW. The logic's figure comes from the
+bench's own synthesis to sky130hd cells and OpenSTA at tt with activity from a
+gate-level run in lock with spread on, and it holds no clock tree.
 
 The control logic is judged without corners. Its self-checking bench
 (``logic``, Icarus) passes every case with 0 failures and 0 unknown outputs
 after reset. The routed flow of the logic (``flow``, the kit's OpenROAD flow)
-is judged at its own slow and fast corners with a 5 % derate and is not yet
-part of the sign-off run either.
+is judged at its own slow and fast corners with a 5 % derate (whole run of
+commit 48e1c97). It routes with no violation and meets hold, but misses setup
+at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -686,13 +695,13 @@ part of the sign-off run either.
      - ``flow``, slow and fast corners
    * - violations after detailed routing
      - 0
-     -
+     - 0
    * - worst setup slack (ns)
      - at least 0
-     -
+     - -3.203 (slow), +2.219 (fast), not met
    * - worst hold slack (ns)
      - at least 0
-     -
+     - +0.209 (slow), +0.059 (fast)
 
 The slow-and-cold and fast-and-hot crossings (ss at -40 °C, ff at 125 °C, each
 at 1.71 and 1.89 V) pass in the same run for the VCO, divider (no mismatch),
@@ -758,10 +767,8 @@ feeds of the four buffers.
 
 The drawn quadrature buffer, 60.6 x 27 um.
 
-.. image:: plots/layout_logic.png
-   :alt: routed layout of the control logic
-
-The control logic after the kit's OpenROAD flow.
+The routed control logic (5472 cells, 68466 um² of core at 71 % utilization)
+is not drawn yet as a plot.
 
 Blocks and ports
 ----------------

@@ -484,3 +484,26 @@ Icarus and Verilator lock runs read 30 ns apart
 No divided clock from power-up in the model
   The behavioural MMD stayed unknown until a restart pulse, so the watchdog
   fired. It now starts at the beginning of a cycle of 16.
+
+Spur, power and flow
+--------------------
+
+The spur bench's offset search stopped at ss_hot
+  Near zero lag at trim 0 the pump's net charge a cycle jumps by about 0.1 fC
+  between nearby lags, because the PFD's pulses fall on the time grid, so a plain
+  secant search wandered. The search now also ends once two runs bracket zero
+  within 0.5 ps.
+
+The model's agreement read 93 to 322 % on the drawn blocks
+  The model's band table and the loop bench's tuning were fitted at a 4 ps step while
+  the transistor loop runs at 6 ps. Trap runs the tank slow by 539 ppm at 4 ps and by
+  1210 ppm at 6 ps, so the model started 670 ppm off the transistors. Every deck that
+  fits the VCO for the model or the loop now runs at the loop's own step
+  (``VCO_STEP_S``). In ``signoff sim`` of the loop bench the row then read 12.8 % at
+  tt, 29.2 % at ss_hot and 106.5 % at ff_cold, so it still misses.
+
+The logic misses setup at the slow corner
+  The flow bench routes ``sscg_ctrl`` with no violation and meets hold, but the
+  slow library (ss, 100 °C, 1.60 V) with maximum RC and the 5 % derate leaves
+  -3.2 ns of setup slack on clk_div at 7.0 ns. The fast corner has 2.2 ns to spare.
+  The row stays open until the long clk_div paths are pipelined.

@@ -60,6 +60,9 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
 | vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap, schematic |
 | pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump`, schematic |
+| reference spur at 3.2 GHz (dBc) | at most -42 | -105.1 | -104.5 | -105.6 | `spur`, PFD, pump, filter and bias on transistors in lock, worse trim end, whole run of 48e1c97 |
+| power of the whole IP in lock, phases on 50 fF (mW) | at most 32 at tt | 27.65 | | | `power`, divide-by-2 and buffers extracted, logic 2.94 of it from synthesis and OpenSTA, whole run of 48e1c97 |
+| logic routed: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, -3.203, +0.059 (worst of slow and fast) | | | `flow`, the kit's OpenROAD flow, whole run of 48e1c97, setup not met (below) |
 | net charge into vcp a reference cycle, div 200 ps behind ref, trim 0 (fC) | at least 0 (project row) | 40.5 | 42.2 | 42.7 | `pump`, through the PFD, schematic |
 | preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias`, schematic |
 
@@ -116,8 +119,17 @@ in lock.
 settling run at tt) and `doc/plots/phase_noise_tt.png` (phase noise by source at
 tt) are drawn by `make plots` from a whole run, with the two layouts below.
 
-The reference spur, the power and the logic's OpenROAD flow are not measured
-yet. They wait for their benches and stand in `signoff/pending`.
+The whole `.ci/run` of commit 48e1c97 (35.6 minutes, 217.4 CPU-minutes on a
+machine whose block benches ran at 0.761 of the cost table's CPU) adds the
+spur, power and flow benches. The reference spur reads -104.5 to -105.6 dBc,
+the whole IP 27.65 mW at tt, and the logic routes with no violation and meets
+hold but misses setup at the slow corner by 3.2 ns (`signoff/pending`). In that
+run the VCO fits and the model's band table run at the transistor loop's 6 ps
+step, so the model's agreement reads 12.8 % at tt, 29.2 % at ss_hot and 106.5 %
+at ff_cold; the other figures of the table above are from the whole run of
+ce03a23 and moved little (lock time 24.2, 19.7 and 23.4 us). The datasheet is
+`doc/datasheet.rst`, and `doc/design_note.rst` gives each departure from the
+55 nm original.
 
 ## Cost of a run
 
