@@ -122,6 +122,8 @@ signoff: cosim layout
 plots: layout
 	$(PYTHON) -m model.plots build/signoff/sscg doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout doc/plots $(LAYOUTS)
+	$(PYTHON_EXE) flow/plot.py build/signoff/sscg/spec/flow/tt/flow/results/sky130hd/sscg_ctrl/base/6_final.gds \
+	  doc/plots/layout_logic.png
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -506,4 +506,16 @@ The logic misses setup at the slow corner
   The flow bench routes ``sscg_ctrl`` with no violation and meets hold, but the
   slow library (ss, 100 °C, 1.60 V) with maximum RC and the 5 % derate leaves
   -3.2 ns of setup slack on clk_div at 7.0 ns. The fast corner has 2.2 ns to spare.
-  The row stays open until the long clk_div paths are pipelined.
+  The worst path ran from the lock detector's window sum through the count's
+  subtraction, the drift and its leak, the limit compares and the loss output into
+  the sequencer's next state, about 10 ns; the count from the counter took the same
+  road as a crossing. Fix: the lock detector takes the count into a flop on the
+  acknowledge and forms the error, the drift, the leak and the verdict a step a
+  cycle, and its loss output is a flop; the band search reads the sequencer's
+  count flop. That left -0.18 ns (flow bench run by hand), then -0.13 ns on the
+  ratio check that feeds the band search's target and on the band check's verdicts.
+  The ratio check and the counts derived from it are now two flop stages, the band
+  check's verdicts are taken in a state of their own, and the fractional floor and
+  the ratio before the MASH come from flops. The flow bench, run by hand on that
+  code, read +0.204 ns at the slow corner; timing-driven ABC mapping in place of
+  area mapping read -0.134 ns on the same code and was not kept.

@@ -44,7 +44,7 @@ def main(argv):
         sys.exit("usage: plot.py GDS PNG")
     gds, png = argv
     if not os.path.isfile(gds):
-        sys.exit(f"plot: {gds} is missing; run make flow")
+        sys.exit(f"plot: {gds} is missing; the flow bench of a whole signoff run writes it")
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
     draw(gds, png, layer_properties())
 

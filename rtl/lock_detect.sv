@@ -5,6 +5,12 @@
 // ideal_i over exactly 256 divided cycles from the window's start. Lock needs two
 // windows within +-4 counts. Lock is lost after two windows beyond +-8, an accumulated
 // error over 8 counts, or a slip reported by the reference domain.
+//
+// A window's result takes four divided cycles after its acknowledge: the count is taken
+// into a flop, then the error is formed, then its magnitude and the drift with it, then the
+// drift's leak, then the limits are compared. Each step is one 20- to 31-bit adder and a
+// compare, which is what 7.0 ns holds on the slow library (ss, 100 C, 1.60 V); the whole
+// chain in one cycle took about 10 ns there.
 
 module lock_detect (
   input  logic        clk_i,
@@ -35,10 +41,14 @@ module lock_detect (
 
   assign win_len_o = 9'(WindowCycles);
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     DetIdle,
     DetRequest,
     DetSum,
+    DetError,
+    DetDrift,
+    DetLeak,
+    DetEvaluate,
     DetRelease
   } det_state_e;
 
@@ -49,8 +59,16 @@ module lock_detect (
   logic               good_q, good_d;
   logic               bad_q, bad_d;
   logic               lock_d;
+  logic               loss_d;
   logic signed [19:0] drift_q, drift_d;
   logic               evaluate;
+
+  // the window's result, a step a cycle
+  logic [13:0]        count_q;
+  logic signed [19:0] error_q;
+  logic signed [19:0] magnitude_q;
+  logic signed [19:0] drift_raw_q;
+  logic signed [19:0] drift_sum_q;
 
   logic signed [30:0] error_full;
   logic signed [19:0] error;
@@ -59,23 +77,28 @@ module lock_detect (
   logic signed [19:0] drift_magnitude;
 
   always_comb begin
-    error_full = $signed({2'b00, count_i, 15'd0}) - $signed({2'b00, sum_q});
+    // DetError: the count against the sum, in sixteenths of a count
+    error_full = $signed({2'b00, count_q, 15'd0}) - $signed({2'b00, sum_q});
     error      = 20'(error_full >>> (15 - ErrorBits));
-    magnitude  = error[19] ? -error : error;
 
+    // DetDrift: the error's size, and the drift with this error.
+    magnitude = error_q[19] ? -error_q : error_q;
+
+    // DetLeak: the drift's leak.
     // The windows have gaps, so the counter's rounding does not cancel from one window
     // to the next and a plain sum would walk at random. We leak 2 counts a window, more
     // than a window holds in lock. A VCO 6.4 counts slow still trips it on the second
     // window, and smaller drifts are left to the slip check.
-    drift_sum = drift_q + error;
-    if (drift_sum > Leak) begin
-      drift_sum = drift_sum - Leak;
-    end else if (drift_sum < -Leak) begin
-      drift_sum = drift_sum + Leak;
+    if (drift_raw_q > Leak) begin
+      drift_sum = drift_raw_q - Leak;
+    end else if (drift_raw_q < -Leak) begin
+      drift_sum = drift_raw_q + Leak;
     end else begin
       drift_sum = '0;
     end
-    drift_magnitude = drift_sum[19] ? -drift_sum : drift_sum;
+
+    // DetEvaluate: the drift's size, compared with its limit below
+    drift_magnitude = drift_sum_q[19] ? -drift_sum_q : drift_sum_q;
   end
 
   // Window sequence
@@ -105,9 +128,15 @@ module lock_detect (
           cycles_d = cycles_q + 1'b1;
           sum_d    = sum_q + 29'(ideal_i);
         end else if (win_ack_i) begin
-          state_d  = DetRelease;
-          evaluate = 1'b1;
+          state_d = DetError;
         end
+      end
+      DetError:    state_d = DetDrift;
+      DetDrift:    state_d = DetLeak;
+      DetLeak:     state_d = DetEvaluate;
+      DetEvaluate: begin
+        state_d  = DetRelease;
+        evaluate = 1'b1;
       end
       DetRelease: begin
         if (!win_ack_i) state_d = DetIdle;
@@ -124,7 +153,7 @@ module lock_detect (
     good_d  = good_q;
     bad_d   = bad_q;
     drift_d = drift_q;
-    loss_o  = 1'b0;
+    loss_d  = 1'b0;
 
     if (!run_i) begin
       lock_d  = 1'b0;
@@ -135,23 +164,23 @@ module lock_detect (
       lock_d = 1'b0;
       good_d = 1'b0;
       bad_d  = 1'b0;
-      loss_o = 1'b1;
+      loss_d = 1'b1;
     end else if (evaluate) begin
       if (!lock_o) begin
-        good_d = (magnitude <= LockLimit);
+        good_d = (magnitude_q <= LockLimit);
         if (good_q && good_d) begin
           lock_d  = 1'b1;
           bad_d   = 1'b0;
           drift_d = '0;
         end
       end else begin
-        bad_d   = (magnitude > LossLimit);
-        drift_d = drift_sum;
+        bad_d   = (magnitude_q > LossLimit);
+        drift_d = drift_sum_q;
         if ((bad_q && bad_d) || drift_magnitude > DriftLimit) begin
           lock_d = 1'b0;
           good_d = 1'b0;
           bad_d  = 1'b0;
-          loss_o = 1'b1;
+          loss_d = 1'b1;
         end
       end
     end
@@ -167,7 +196,13 @@ module lock_detect (
       bad_q     <= 1'b0;
       drift_q   <= '0;
       lock_o    <= 1'b0;
+      loss_o    <= 1'b0;
       win_req_o <= 1'b0;
+      count_q   <= '0;
+      error_q   <= '0;
+      magnitude_q <= '0;
+      drift_raw_q <= '0;
+      drift_sum_q <= '0;
     end else begin
       state_q   <= state_d;
       cycles_q  <= cycles_d;
@@ -177,7 +212,18 @@ module lock_detect (
       bad_q     <= bad_d;
       drift_q   <= drift_d;
       lock_o    <= lock_d;
+      loss_o    <= loss_d;
       win_req_o <= (state_d == DetRequest) || (state_d == DetSum);
+
+      // The count has held still for three reference cycles when the window is
+      // acknowledged, so it is taken on the acknowledge.
+      if (state_q == DetSum && state_d == DetError) count_q <= count_i;
+      if (state_q == DetError) error_q <= error;
+      if (state_q == DetDrift) begin
+        magnitude_q <= magnitude;
+        drift_raw_q <= drift_q + error_q;
+      end
+      if (state_q == DetLeak) drift_sum_q <= drift_sum;
     end
   end
 

@@ -79,6 +79,7 @@ module sequencer (
     SeqCount,
     SeqRelease,
     SeqNext,
+    SeqTrim,
     SeqCheck,
     SeqPrecharge,
     SeqClose,
@@ -127,10 +128,21 @@ module sequencer (
   // covers the ratios from top - span to top. We check the whole spread against the VCO
   // range, and the band check covers it, even with spread off, because spread can be
   // turned on at any time.
+  //
+  // The ratio's check and the counts derived from it are two flop stages apart, because
+  // together they take longer than the 7.0 ns of the fastest divided clock on the slow
+  // library. The configuration is held for the 140 cycles of the start state before it is
+  // sampled, so both stages have settled on the same values by then.
   logic [19:0] requested;
   logic [19:0] span;
   logic        accepted;
   logic [19:0] ratio;
+  logic [19:0] ratio_q;
+  logic [19:0] span_q;
+  logic        accepted_q;
+  logic        frac_q;
+  logic        spread_q;
+  logic [1:0]  depth_q;
   logic [20:0] centre_twice;
   logic [19:0] bottom;
   logic [13:0] target;
@@ -152,16 +164,16 @@ module sequencer (
       accepted = (nint_i == IntegerRatio);
     end
     ratio  = accepted ? requested : {IntegerRatio, 15'd0};
-    bottom = ratio - span;
+    bottom = ratio_q - span_q;
 
     // The band search aims at the middle of the triangle, (top + floor) / 2, with spread
     // on. Its window is 128 reference cycles, so the target is ratio x 128, rounded.
-    centre_twice = spread_i ? {ratio, 1'b0} - 21'(span) - 21'd1 : {ratio, 1'b0};
+    centre_twice = spread_q ? {ratio_q, 1'b0} - 21'(span_q) - 21'd1 : {ratio_q, 1'b0};
     target       = 14'((centre_twice + 21'd256) >> 9);
 
     // The band check counts 256 reference cycles and keeps 2 counts of margin.
     low_limit  = 14'(bottom >> 7) - 14'd2;
-    high_limit = 14'((ratio + 20'd127) >> 7) + 14'd2;
+    high_limit = 14'((ratio_q + 20'd127) >> 7) + 14'd2;
   end
 
   band_search u_band_search (
@@ -169,15 +181,18 @@ module sequencer (
     .rst_ni,
     .start_i  (search_start),
     .result_i (search_result),
-    .count_i  (count_i),
+    .count_i  (count_q),
     .target_i (target_q),
     .code_o   (search_code),
     .done_o   (search_done)
   );
 
-  logic [13:0] difference;
+  // The band check's verdicts come from flops, taken in SeqTrim, so that the counts reach
+  // the sequencer's next state through the compares alone.
+  logic [13:0] difference, difference_q;
   logic        too_fast, too_slow, no_gain, clipped;
-  logic [3:0]  trim_computed;
+  logic        too_fast_q, too_slow_q, no_gain_q, clipped_q;
+  logic [3:0]  trim_computed, trim_computed_q;
 
   pump_trim u_pump_trim (
     .count_low_i  (count_low_q),
@@ -191,6 +206,36 @@ module sequencer (
     .clipped_o    (clipped),
     .trim_o       (trim_computed)
   );
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ratio_q         <= {IntegerRatio, 15'd0};
+      span_q          <= 20'd2620;
+      accepted_q      <= 1'b1;
+      frac_q          <= 1'b0;
+      spread_q        <= 1'b0;
+      depth_q         <= 2'd0;
+      difference_q    <= '0;
+      too_fast_q      <= 1'b0;
+      too_slow_q      <= 1'b0;
+      no_gain_q       <= 1'b0;
+      clipped_q       <= 1'b0;
+      trim_computed_q <= 4'd4;
+    end else begin
+      ratio_q         <= ratio;
+      span_q          <= span;
+      accepted_q      <= accepted;
+      frac_q          <= frac_i;
+      spread_q        <= spread_i;
+      depth_q         <= depth_i;
+      difference_q    <= difference;
+      too_fast_q      <= too_fast;
+      too_slow_q      <= too_slow;
+      no_gain_q       <= no_gain;
+      clipped_q       <= clipped;
+      trim_computed_q <= trim_computed;
+    end
+  end
 
   // Next state
   always_comb begin
@@ -225,11 +270,11 @@ module sequencer (
     unique case (state_q)
       SeqStart: begin
         // Configuration is sampled here, and only spread is followed later on.
-        frac_cfg_d         = frac_i && accepted;
-        nint_d             = ratio[19:15];
-        nfrac_d            = ratio[14:0];
-        depth_d            = depth_i;
-        ratio_error_d      = !accepted;
+        frac_cfg_d         = frac_q && accepted_q;
+        nint_d             = ratio_q[19:15];
+        nfrac_d            = ratio_q[14:0];
+        depth_d            = depth_q;
+        ratio_error_d      = !accepted_q;
         target_d           = target;
         low_limit_d        = low_limit;
         high_limit_d       = high_limit;
@@ -268,15 +313,18 @@ module sequencer (
       SeqCount: begin
         seq_req = 1'b1;
         if (win_ack_i) begin
-          seq_req       = 1'b0;
-          count_d       = count_i;
-          search_result = (phase_q == PhaseSearch);
-          state_d       = SeqRelease;
+          seq_req = 1'b0;
+          count_d = count_i;
+          state_d = SeqRelease;
         end
       end
 
+      // The search takes the count from its flop, so the crossing ends on that flop alone.
       SeqRelease: begin
-        if (!win_ack_i) state_d = SeqNext;
+        if (!win_ack_i) begin
+          search_result = (phase_q == PhaseSearch);
+          state_d       = SeqNext;
+        end
       end
 
       SeqNext: begin
@@ -295,30 +343,34 @@ module sequencer (
           end
           default: begin
             count_high_d = count_q;
-            state_d      = SeqCheck;
+            state_d      = SeqTrim;
           end
         endcase
       end
 
+      SeqTrim: begin
+        state_d = SeqCheck;
+      end
+
       SeqCheck: begin
-        kvco_d     = difference;
+        kvco_d     = difference_q;
         timer_d    = 13'(PresetCycles - 1);
         state_d    = SeqPrecharge;
         cal_fail_d = 1'b0;
-        trim_d     = trim_fixed_q ? trim_fixed_value_q : trim_computed;
+        trim_d     = trim_fixed_q ? trim_fixed_value_q : trim_computed_q;
 
-        if (no_gain) begin
+        if (no_gain_q) begin
           cal_fail_d = 1'b1;
-        end else if ((too_fast ^ too_slow) && !band_fixed_q && !moved_q
-                     && !(too_fast && band_o == TopBand) && !(too_slow && band_o == '0)) begin
+        end else if ((too_fast_q ^ too_slow_q) && !band_fixed_q && !moved_q
+                     && !(too_fast_q && band_o == TopBand) && !(too_slow_q && band_o == '0)) begin
           // The band misses the spread window on one side, so try its neighbour once.
-          band_d  = too_fast ? band_o + 1'b1 : band_o - 1'b1;
+          band_d  = too_fast_q ? band_o + 1'b1 : band_o - 1'b1;
           moved_d = 1'b1;
           phase_d = PhaseLow;
           state_d = SeqSettle;
         end else begin
-          if ((too_fast || too_slow) && !band_fixed_q) cal_fail_d = 1'b1;
-          if (clipped && !trim_fixed_q) cal_fail_d = 1'b1;
+          if ((too_fast_q || too_slow_q) && !band_fixed_q) cal_fail_d = 1'b1;
+          if (clipped_q && !trim_fixed_q) cal_fail_d = 1'b1;
         end
       end
 

@@ -29,7 +29,11 @@ module spread (
 
   logic [14:0]       triangle_frac;
   logic [19:0]       top;
+  logic [19:0]       floor;
+  logic [19:0]       frac_floor_q;
   logic [19:0]       value;
+  logic [19:0]       value_q;
+  logic              mash_en_q;
   logic [4:0]        whole;
   logic [14:0]       frac;
   logic              mash_en;
@@ -52,16 +56,42 @@ module spread (
   // Ratio before quantization
   // While the MASH is held the triangle sits at its top, so value is 16 - 2^-15 there
   // and the MASH input stays at 32767 as it always has.
+  // The floor top - 1 of the fractional mode comes from a flop, so the triangle's
+  // flops reach the MASH through one adder rather than two, which holds the 7.0 ns of
+  // the fastest divided clock on the slow library. nint_i and nfrac_i change only in
+  // the sequencer's start state, long before frac_en_i rises.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      frac_floor_q <= {RatioInteger, 15'd0} - One;
+    end else begin
+      frac_floor_q <= {nint_i, nfrac_i} - One;
+    end
+  end
+
   assign top     = frac_en_i ? {nint_i, nfrac_i} : {RatioInteger, 15'd0};
+  assign floor   = frac_en_i ? frac_floor_q : {RatioInteger, 15'd0} - One;
   assign mash_en = spread_en_i | frac_en_i;
-  assign value   = (frac_en_i && !spread_en_i) ? top : top - One + 20'(triangle_frac);
-  assign whole   = value[19:15];
-  assign frac    = value[14:0];
+  assign value   = (frac_en_i && !spread_en_i) ? top : floor + 20'(triangle_frac);
+
+  // The ratio goes through a flop before the MASH, so that no path holds the triangle's
+  // adder and the first accumulator together. The MASH's enable waits with it.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      value_q   <= {RatioInteger, 15'd0} - 20'd1;
+      mash_en_q <= 1'b0;
+    end else begin
+      value_q   <= value;
+      mash_en_q <= mash_en;
+    end
+  end
+
+  assign whole = value_q[19:15];
+  assign frac  = value_q[14:0];
 
   mash111 u_mash (
     .clk_i,
     .rst_ni,
-    .en_i   (mash_en),
+    .en_i   (mash_en_q),
     .frac_i (frac),
     .out_o  (mash_out)
   );
@@ -76,7 +106,7 @@ module spread (
       whole_q[1] <= 5'd15;
       whole_q[2] <= 5'd15;
     end else begin
-      spread_q   <= mash_en;
+      spread_q   <= mash_en_q;
       whole_q[0] <= whole;
       whole_q[1] <= whole_q[0];
       whole_q[2] <= whole_q[1];
@@ -86,7 +116,7 @@ module spread (
   // Ratio and MMD controls
   always_comb begin
     ratio_d = spread_q ? 5'(whole_q[2] + 5'(mash_out)) : RatioInteger;
-    ideal_d = spread_q ? value : {RatioInteger, 15'd0};
+    ideal_d = spread_q ? value_q : {RatioInteger, 15'd0};
 
     if (ratio_d < 5'd16) begin
       bypass_d = 1'b1;
@@ -113,6 +143,7 @@ module spread (
     end
   end
 
-  assign frac_o = frac;
+  // The fraction before the flop, so that it shows the triangle as it turns
+  assign frac_o = value[14:0];
 
 endmodule

@@ -100,13 +100,15 @@ module tb_spread;
   int ref_ratio [RefLatency + 1];
   int ref_quiet;
   bit ref_mode;
+  bit ref_enable;
   int ref_compared;
   int ref_mismatches;
 
   always @(posedge clk) begin
     for (int i = RefLatency; i > 0; i--) ref_ratio[i] = ref_ratio[i-1];
 
-    if (!rst_n || !(spread_en || frac_en)) begin
+    // The MASH is enabled a cycle after spread_en or frac_en, with the ratio's flop.
+    if (!rst_n || !ref_enable) begin
       ref_residue1  = 0;
       ref_residue2  = 0;
       ref_residue3  = 0;
@@ -131,9 +133,10 @@ module tb_spread;
       ref_carry3_q  = ref_carry3;
     end
 
-    if (!rst_n || (spread_en || frac_en) != ref_mode) ref_quiet = 0;
+    if (!rst_n || ref_enable != ref_mode) ref_quiet = 0;
     else if (ref_quiet < RefSettle) ref_quiet++;
-    ref_mode = spread_en || frac_en;
+    ref_mode   = ref_enable;
+    ref_enable = rst_n && (spread_en || frac_en);
   end
 
   always @(negedge clk) begin
