@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -90,6 +91,29 @@ def whole_lines():
         stream = getattr(sys, name)
         if not isinstance(stream, WholeLines):
             setattr(sys, name, WholeLines(stream))
+
+
+def run_bench(argv, name, module, body, report):
+    """A command bench's main: its usage check, `body` on the corner that signoff names in the
+    environment, and `report` of its CPU even when the run fails. 0 when the run ends, 1 on a
+    failure, 2 on a wrong call."""
+    if len(argv) != 2 or argv[1] != name:
+        print(f"usage: python3 -m {module} {name}", file=sys.stderr)
+        return 2
+    whole_lines()
+    began = time.monotonic()
+    corner = None
+    try:
+        corner = Corner.from_environment()
+        body(corner)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if corner is not None:
+            report(corner)
+            print(f"{name} bench: {time.monotonic() - began:.0f} s of wall time", file=sys.stderr)
+    return 0
 
 
 @dataclass

@@ -1,14 +1,13 @@
 """The `loop` bench: the VCO measured at the corner, the transistor runs of the loop, and the model against them."""
 
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model import compare, measure
 from model.blocks import pump_trim, tune
-from model.corner import MMD_RELEASE_S, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, column, whole_lines
+from model.corner import MMD_RELEASE_S, REFERENCE_HZ, VCO_TARGET_HZ, BenchError, column, run_bench
 from model.transistor import (SETTLE_CLOSE_S, SETTLE_STOP_S, integer_cycles, lock_start, mash_cycles, merge_cycles,
                               settling_run)
 
@@ -154,33 +153,25 @@ def bench(corner, pool):
     print(f"step_mismatch_pct = {worst:.2f}")
 
 
+def run(corner):
+    # a failed run cancels the runs not yet started; those under way finish before the bench ends
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        try:
+            bench(corner, pool)
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+
+
+def report(corner):
+    spent = dict(corner.parts)
+    spent.update((name, corner.cpu[name]) for name in ("model_build",) + RUNS if name in corner.cpu)
+    for name in PARTS + RUNS:
+        if name in spent:
+            print(f"cpu_{name}_s = {spent[name]:.1f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "loop":
-        print("usage: python3 -m model.loop loop", file=sys.stderr)
-        return 2
-    whole_lines()
-    began = time.monotonic()
-    corner = None
-    try:
-        corner = Corner.from_environment()
-        # a failed run cancels the runs not yet started; those under way finish before the bench ends
-        with ThreadPoolExecutor(max_workers=6) as pool:
-            try:
-                bench(corner, pool)
-            finally:
-                pool.shutdown(wait=True, cancel_futures=True)
-    except (BenchError, ValueError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        if corner is not None:
-            spent = dict(corner.parts)
-            spent.update((name, corner.cpu[name]) for name in ("model_build",) + RUNS if name in corner.cpu)
-            for name in PARTS + RUNS:
-                if name in spent:
-                    print(f"cpu_{name}_s = {spent[name]:.1f}")
-            print(f"loop bench: {time.monotonic() - began:.0f} s of wall time", file=sys.stderr)
-    return 0
+    return run_bench(argv, "loop", "model.loop", run, report)
 
 
 if __name__ == "__main__":

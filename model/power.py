@@ -5,7 +5,6 @@ import os
 import re
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,8 +12,8 @@ import numpy as np
 
 from model import measure
 from model.blocks import pump_trim, tune
-from model.corner import (MMD_RELEASE_S, VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column,
-                          tank_route, trim_sources, whole_lines)
+from model.corner import (MMD_RELEASE_S, VCO_TARGET_HZ, BenchError, band_ports, band_sources, column,
+                          run_bench, tank_route, trim_sources)
 
 # child processes at once: ngspice runs, and the logic's tools beside them
 CHILD_PROCESSES = 2
@@ -497,35 +496,27 @@ def print_results(analog, logic):
     print(f"logic_annotated_pins = {logic['annotated']}")
 
 
+def run(corner):
+    corner.slots = threading.Semaphore(CHILD_PROCESSES)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logic = pool.submit(logic_power, corner)
+        analog = transistor_run(corner, tune(corner, VCO_TARGET_HZ))
+        print_results(analog, logic.result())
+
+
+def report(corner):
+    cpu = dict(corner.cpu)
+    tuning = sum(seconds for name, seconds in cpu.items() if name.startswith("vco_band"))
+    logic_cpu = sum(cpu.get(name, 0.0) for name in ("yosys", "iverilog", "vvp", "sta"))
+    print(f"cpu_tune_s = {tuning:.1f}")
+    if "power" in cpu:
+        print(f"cpu_transistors_s = {cpu['power']:.1f}")
+    print(f"cpu_logic_s = {logic_cpu:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "power":
-        print("usage: python3 -m model.power power", file=sys.stderr)
-        return 2
-    whole_lines()
-    began = time.monotonic()
-    corner = None
-    try:
-        corner = Corner.from_environment()
-        corner.slots = threading.Semaphore(CHILD_PROCESSES)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            logic = pool.submit(logic_power, corner)
-            analog = transistor_run(corner, tune(corner, VCO_TARGET_HZ))
-            print_results(analog, logic.result())
-    except (BenchError, ValueError, OSError) as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        if corner is not None:
-            cpu = dict(corner.cpu)
-            tuning = sum(seconds for name, seconds in cpu.items() if name.startswith("vco_band"))
-            logic_cpu = sum(cpu.get(name, 0.0) for name in ("yosys", "iverilog", "vvp", "sta"))
-            print(f"cpu_tune_s = {tuning:.1f}")
-            if "power" in cpu:
-                print(f"cpu_transistors_s = {cpu['power']:.1f}")
-            print(f"cpu_logic_s = {logic_cpu:.1f}")
-            print(f"cpu_s = {sum(cpu.values()):.1f}")
-            print(f"power bench: {time.monotonic() - began:.0f} s of wall time", file=sys.stderr)
-    return 0
+    return run_bench(argv, "power", "model.power", run, report)
 
 
 if __name__ == "__main__":

@@ -4,13 +4,12 @@ import itertools
 import math
 import sys
 import threading
-import time
 
 import numpy as np
 
 from model.blocks import pump_trim, tune
-from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column,
-                          in_parallel, trim_sources, whole_lines)
+from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, column,
+                          in_parallel, run_bench, trim_sources)
 
 TRIMS = (0, 15)
 WORKERS = 2
@@ -214,7 +213,9 @@ def clocks_and_pump(corner, trim, offset_s):
 
 CHARGE_OPTION = ("* The pump's net charge is a fraction of a fC, under the default chgtol of 10 fC, so the step\n"
                  "* control would not follow it.\n"
-                 ".option chgtol=1e-16\n")
+                 ".option chgtol=1e-16\n"
+                 "* KLU takes about a twelfth off these runs (same vctrl to 1 nV in the ripple run at tt)\n"
+                 ".option klu\n")
 
 
 def static_deck(corner, trim, vlock, offset_s, stop_s):
@@ -333,28 +334,20 @@ def bench(corner):
     print(f"ref_spur_phases_dbc = {worst - PHASES_DB:.2f}")
 
 
+def run(corner):
+    corner.slots = threading.Semaphore(WORKERS)
+    bench(corner)
+
+
+def report(corner):
+    for name in ("vco", "static", "ripple"):
+        if name in corner.parts:
+            print(f"cpu_{name}_s = {corner.parts[name]:.1f}")
+    print(f"cpu_s = {sum(corner.parts.values()):.1f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] != "spur":
-        print("usage: python3 -m model.spur spur", file=sys.stderr)
-        return 2
-    whole_lines()
-    began = time.monotonic()
-    corner = None
-    try:
-        corner = Corner.from_environment()
-        corner.slots = threading.Semaphore(WORKERS)
-        bench(corner)
-    except (BenchError, ValueError, OSError) as error:
-        print(f"spur bench failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        if corner is not None:
-            for name in ("vco", "static", "ripple"):
-                if name in corner.parts:
-                    print(f"cpu_{name}_s = {corner.parts[name]:.1f}")
-            print(f"cpu_s = {sum(corner.parts.values()):.1f}")
-            print(f"spur bench: {time.monotonic() - began:.0f} s of wall time", file=sys.stderr)
-    return 0
+    return run_bench(argv, "spur", "model.spur", run, report)
 
 
 if __name__ == "__main__":

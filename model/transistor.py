@@ -32,6 +32,8 @@ def settling_deck(corner, tuning, close_s, stop_s):
             + "* The divided edge moves a few fC, under the default chgtol of 10 fC, so the step control\n"
             "* would ignore it and the PFD would see it on the 50 ps grid, several ps off.\n"
             ".option chgtol=1e-16\n"
+            "* KLU takes about an eighth off this run (same vctrl to 15 uV at its end at tt)\n"
+            ".option klu\n"
             f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
