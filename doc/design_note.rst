@@ -248,7 +248,11 @@ needs two windows within ±4 counts and is lost after two beyond ±8. An error
 that accumulates across windows catches a VCO that is slow by less than a
 window's limit, and a slip check in the reference domain catches whole cycles
 lost against the reference. A watchdog in the same domain raises ``no_clock``
-when the divided clock stops.
+when the divided clock stops. A window's verdict takes five divided cycles
+after the acknowledge, one step each (count, error, drift, leak, compare),
+because the whole chain in one cycle took about 10 ns against the 7.0 ns of the
+fastest divided clock on the slow library; 40 ns is nothing beside a window of
+2.56 us.
 
 Two simpler detectors failed cases of the design review (the programmed mean
 ratio, and a synchronized sum of issued ratios). The ``logic`` bench runs the
