@@ -119,17 +119,30 @@ foreach element 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * preset taps at this supply
-foreach tap 0 1 2
-  alterparam tap = $tap
-  reset
-  op
-  let level = v(vpre)
-  set preset$tap = "$&level"
-  let level = v(vdd)
-  set supply = "$&level"
-  destroy $curplot
-end
-alterparam tap = 1
+* The taps change their select sources with alter rather than reload the deck (reset), which
+* costs about 1.8 s of CPU a time; the nodesets hold for every tap, because they follow the
+* band code alone. The deck starts at tap 1, so the supply is read there first. A probe or
+* the phase run at the code the deck was last loaded at only sets vtune; one at another code
+* reloads the deck for that code's nodesets: with the nodesets of code 8, the operating points
+* at ff_cold and 1.89 V ended in ngspice's transient fallback and cost more.
+op
+let level = v(vpre)
+set preset1 = "$&level"
+let level = v(vdd)
+set supply = "$&level"
+destroy $curplot
+alter vselect0 dc = 0
+op
+let level = v(vpre)
+set preset0 = "$&level"
+destroy $curplot
+alter vselect1 dc = $supply
+op
+let level = v(vpre)
+set preset2 = "$&level"
+destroy $curplot
+alter vselect1 dc = 0
+alter vselect0 dc = $supply
 
 * band search over codes 0 to 16, upper middle first, then the check at the outer taps
 set low = 0
@@ -141,15 +154,23 @@ set label = search
 set moved = 0
 set fresh = 1
 set f_slow = 3.2e9
+* the band code the deck was last loaded at
+set loaded = 8
+save v(tp) v(tn)
 while 1
   if $fresh = 1
     if $probes gt 0
       destroy $curplot
     end
-    alterparam code = $code
-    alterparam tune = $tune
-    reset
-    save v(tp) v(tn)
+    if $code = $loaded
+      alter vtune dc = $tune
+    else
+      alterparam code = $code
+      alterparam tune = $tune
+      reset
+      save v(tp) v(tn)
+      set loaded = $code
+    end
     let start = 1.2e-9 - $wait
   else
     let start = time[length(time) - 1]
@@ -247,9 +268,13 @@ let step = $preset0 + (3.2e9 - $f_low) / $slope
 let step = min(max(step, 0.2), 1.6)
 set tune = "$&step"
 set v_b = $tune
-alterparam code = $code
-alterparam tune = $tune
-reset
+if $code = $loaded
+  alter vtune dc = $tune
+else
+  alterparam code = $code
+  alterparam tune = $tune
+  reset
+end
 save v(tp) v(tn) v(ck0) v(ck90) v(ck180) v(ck270) v(vdd) v(vctrl) vdiv#branch vbuf#branch $settle
 set tune_probes = 0
 set running = 0

@@ -172,6 +172,10 @@ def on_offsets(frequencies, spectrum):
 # decks
 
 # CML gate line as in the bias cell
+# For the transient decks: KLU takes 8 to 9 % off the kick runs at tt with the same sensitivities
+# to four digits. The .noise decks go without it, which it breaks.
+KLU = "* KLU, for speed\n.option klu\n"
+
 _CML_LINE = (f"icml vdd ibias_cml {CML_UNIT_A}\n"
              "xcmldiode ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58\n"
              "xcmldecoupling ibias_cml 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40\n")
@@ -179,6 +183,7 @@ _CML_LINE = (f"icml vdd ibias_cml {CML_UNIT_A}\n"
 def _vco_deck(corner, title, vctrl, band, kicks=""):
     vdd = corner.vdd
     return (corner.preamble(title)
+            + KLU
             + "* bias and divider as in the vco bench\n"
             f"iref vdd ibias {VCO_BIAS_A}\n"
             "xcoil tp tn vdd coil\n"
@@ -367,6 +372,7 @@ def drive_of(waves):
 def divider_deck(corner, title, drive, kicks=""):
     middle, amplitude, frequency = drive
     return (corner.preamble(title)
+            + KLU
             + "* The tank swing comes from an ideal source, so only the divider's own noise is seen.\n"
             f"vtp tp 0 sin({middle:.4f} {amplitude:.4f} {frequency:.6e} 0 0 0)\n"
             f"vtn tn 0 sin({middle:.4f} {amplitude:.4f} {frequency:.6e} 0 0 180)\n"
@@ -531,6 +537,7 @@ def pulse_deck(corner, vctrl, trim):
     vdd = corner.vdd
     trims = "".join(f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}\n" for bit in range(4))
     return (corner.preamble("PFD reset pulse into the pump")
+            + KLU
             + f"venable en 0 {vdd}\nvsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
             "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
