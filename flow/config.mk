@@ -23,7 +23,9 @@ export CORE_UTILIZATION = 50
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
 
-export NUM_CORES = 2
+# One thread: the same layout and slacks as with two, and about 8 % less CPU (the threads of
+# pin access and detailed routing wait on each other); the flow runs beside the other benches.
+export NUM_CORES = 1
 export HOLD_SLACK_MARGIN = 0.05
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =

@@ -45,24 +45,24 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | the same from an ideal tank drive (deg) | at most 3.0 | 1.85 | 2.10 | 1.55 | `quad` (quadrature configuration), 20 samples, extracted |
 | duty-cycle error (%) | at most 2.0 | 0.68 | 0.99 | 0.50 | `divider`, 20 samples, extracted |
 | four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.43 | | | `divider`, extracted, not met (below) |
-| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.6 | 23.5 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
-| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.71 | 11.70 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
+| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.8 | 23.4 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
+| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.70 | 11.70 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
 | the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
-| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.54 | 0.53 | `model`, noise budget (estimate) |
+| integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.55 | 0.56 | `model`, noise budget (estimate) |
 | crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.7 | 0.89, 55.2 | `model`, fitted loop values |
-| frequency error at the end of the settling run (ppm) | at most 20 | 0.055 | 0.025 | 0.069 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
-| static phase error after trim (ps) | stretch 15 | 5.32 | 6.39 | 3.59 | `loop`, settling run, last microsecond |
+| frequency error at the end of the settling run (ppm) | at most 20 | 0.155 | 0.051 | 0.036 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
+| static phase error after trim (ps) | stretch 15 | 5.42 | 6.27 | 3.90 | `loop`, settling run, last microsecond |
 | ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
 | sign of the correction of a planted lag | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode, extracted |
-| model against transistors, step response (% of its peak) | at most 20 | 93.4 | 17.0 | 322.2 | `loop`, not met (below) |
+| model against transistors, step response (% of its peak) | at most 20 | 12.8 | 29.2 | 106.5 | `loop`, ten cycles on transistors, vctrl form, not met (below) |
 | MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd`, clocked by an extracted buffer's tap |
 | counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter`, schematic |
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
 | vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap, schematic |
 | pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump`, schematic |
-| reference spur at 3.2 GHz (dBc) | at most -42 | -105.1 | -104.5 | -105.6 | `spur`, PFD, pump, filter and bias on transistors in lock, worse trim end, whole run of 48e1c97 |
-| power of the whole IP in lock, phases on 50 fF (mW) | at most 32 at tt | 27.65 | | | `power`, divide-by-2 and buffers extracted, logic 2.94 of it from synthesis and OpenSTA, whole run of 48e1c97 |
-| logic routed: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, -3.203, +0.059 (worst of slow and fast) | | | `flow`, the kit's OpenROAD flow, whole run of 48e1c97, setup not met (below) |
+| reference spur at 3.2 GHz (dBc) | at most -42 | -105.1 | -104.5 | -105.1 | `spur`, PFD, pump, filter and bias on transistors in lock, worse trim end |
+| power of the whole IP in lock, phases on 50 fF (mW) | at most 32 at tt | 28.51 | | | `power`, divide-by-2 and buffers extracted, logic 3.79 of it from synthesis and OpenSTA |
+| logic routed: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.204, +0.115 (worst of slow and fast) | | | `flow`, the kit's OpenROAD flow on sky130hd, slow corner ss 100 °C 1.60 V, fast ff -40 °C 1.95 V, 5 % derate |
 | net charge into vcp a reference cycle, div 200 ps behind ref, trim 0 (fC) | at least 0 (project row) | 40.5 | 42.2 | 42.7 | `pump`, through the PFD, schematic |
 | preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias`, schematic |
 
@@ -95,11 +95,13 @@ current met the budget, but over 200 samples their phase error's mean plus
 three sigma read 3.05 and 3.17 degrees against 3.0. `doc/quadrature.rst` gives where the power and the sigma go, the designs
 that were tried, and the 200-sample run of `make quadrature-yield`.
 
-The model's agreement with the transistors is not met, and it got worse when the
-blocks were drawn. With the bands moved up by the smaller fixed tank capacitor,
-the lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running
-VCO reads 310 to 1560 ppm below the model's fitted tuning curve, and the ten
-cycles read 93.4, 17.0 and 322.2 % (vctrl form). On the schematic the same
+The model's agreement with the transistors is not met. With the drawn blocks the
+lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running VCO
+read 310 to 1560 ppm below the model's tuning curve fitted at a 4 ps step, and the
+ten cycles read 93.4, 17.0 and 322.2 % (vctrl form, whole run of ce03a23). With
+every VCO fit and the model's band table at the transistor loop's own 6 ps step
+they read 12.8, 29.2 and 106.5 %: the two loops still start from different
+equilibria, and the ten cycles carry the start's drift. On the schematic the same
 comparison read 15.9, 20.1 and 23.8 % after three recorded attempts, so the row
 stays in `signoff/pending`.
 
@@ -119,17 +121,8 @@ in lock.
 settling run at tt) and `doc/plots/phase_noise_tt.png` (phase noise by source at
 tt) are drawn by `make plots` from a whole run, with the two layouts below.
 
-The whole `.ci/run` of commit 48e1c97 (35.6 minutes, 217.4 CPU-minutes on a
-machine whose block benches ran at 0.761 of the cost table's CPU) adds the
-spur, power and flow benches. The reference spur reads -104.5 to -105.6 dBc,
-the whole IP 27.65 mW at tt, and the logic routes with no violation and meets
-hold but misses setup at the slow corner by 3.2 ns (`signoff/pending`). In that
-run the VCO fits and the model's band table run at the transistor loop's 6 ps
-step, so the model's agreement reads 12.8 % at tt, 29.2 % at ss_hot and 106.5 %
-at ff_cold; the other figures of the table above are from the whole run of
-ce03a23 and moved little (lock time 24.2, 19.7 and 23.4 us). The datasheet is
-`doc/datasheet.rst`, and `doc/design_note.rst` gives each departure from the
-55 nm original.
+The datasheet is `doc/datasheet.rst`, and `doc/design_note.rst` gives each
+departure from the 55 nm original.
 
 ## Cost of a run
 
