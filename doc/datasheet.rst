@@ -552,12 +552,12 @@ Limits marked (project row) are the design's own, beside the specification's.
      - at most -42
      - -105.1
      - -104.5
-     - -105.6
+     - -105.1
      - ``spur``, PFD, pump and filter on transistors with the VCO gain, worse
        trim end (15), schematic with the divide-by-2 extracted
    * - power of the whole IP in lock, phases loaded by 50 fF (mW)
      - at most 32 at tt
-     - 27.65
+     - 28.51
      -
      -
      - ``power``, transistors, divide-by-2 and buffers extracted; logic from
@@ -565,13 +565,13 @@ Limits marked (project row) are the design's own, beside the specification's.
    * - lock from reset to 20 ppm, band search and trim included (us)
      - at most 40
      - 24.3
-     - 19.6
-     - 23.5
+     - 19.8
+     - 23.4
      - ``model``, extracted measurements, the longer of two targets placed
        either side of the preset frequency
    * - peak reduction at 3.2 GHz, 1 MHz RBW (dB)
      - at least 10
-     - 11.71
+     - 11.70
      - 11.70
      - 11.69
      - ``model``, one triangle period, worse of the two worst band alignments
@@ -584,8 +584,8 @@ Limits marked (project row) are the design's own, beside the specification's.
    * - integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms)
      - at most 2.5 (stretch 2.0)
      - 0.56
-     - 0.54
-     - 0.53
+     - 0.55
+     - 0.56
      - ``model``, noise budget (estimate)
    * - crossover (MHz), phase margin (deg)
      - reported
@@ -595,16 +595,16 @@ Limits marked (project row) are the design's own, beside the specification's.
      - ``model``, fitted loop values
    * - frequency error at the end of the settling run (ppm)
      - at most 20
-     - 0.055
-     - 0.025
-     - 0.069
+     - 0.155
+     - 0.051
+     - 0.036
      - ``loop``, settling run with a behavioural VCO and dividers fitted at the
        corner, extracted
    * - static phase error after trim (ps)
      - stretch 15
-     - 5.32
-     - 6.39
-     - 3.59
+     - 5.42
+     - 6.27
+     - 3.90
      - ``loop``, settling run, last microsecond, extracted
    * - cycles with a wrong VCO count, of ten
      - 0
@@ -621,9 +621,9 @@ Limits marked (project row) are the design's own, beside the specification's.
      - ``loop``, every block on transistors, integer mode, extracted
    * - model against transistors, step response (% of its peak)
      - at most 20
-     - 93.4
-     - 17.0
-     - 322.2
+     - 12.8
+     - 29.2
+     - 106.5
      - ``loop``, extracted, not met
    * - MMD periods with a wrong count, stored MASH sequence
      - 0
@@ -669,22 +669,24 @@ Limits marked (project row) are the design's own, beside the specification's.
      - 173, 191
      - ``bias``, schematic
 
-The spur and power rows come from the whole run of commit 48e1c97. The spur
+The spur
 bench finds its own lock point, sets the static phase offset where the pump's
 net charge a cycle is zero at trim 0 and at trim 15, and turns the 100 MHz
 component of vctrl into a sideband with the VCO gain it measured. The power
 bench starts the whole IP in lock at tt with a supply for each block: VCO 7.39,
 divide-by-2 4.14, four buffers 10.52, MMD 0.52, counter 0.30, bias 0.97, pump
-0.69, PFD 0.19 and control logic 2.94 mW. The logic's figure comes from the
+0.69, PFD 0.19 and control logic 3.79 mW. The logic drew 2.94 mW before its
+clk_div paths were cut into flop stages to meet 7.0 ns at the slow corner, which
+added about 190 flops. The logic's figure comes from the
 bench's own synthesis to sky130hd cells and OpenSTA at tt with activity from a
 gate-level run in lock with spread on, and it holds no clock tree.
 
 The control logic is judged without corners. Its self-checking bench
 (``logic``, Icarus) passes every case with 0 failures and 0 unknown outputs
 after reset. The routed flow of the logic (``flow``, the kit's OpenROAD flow)
-is judged at its own slow and fast corners with a 5 % derate (whole run of
-commit 48e1c97). It routes with no violation and meets hold, but misses setup
-at the slow corner.
+is judged at its own slow and fast corners with a 5 % derate. It routes with no
+violation and meets setup and hold at both: 5198 cells on 81068 um² of core at
+58 % utilization.
 
 .. list-table::
    :header-rows: 1
@@ -698,10 +700,10 @@ at the slow corner.
      - 0
    * - worst setup slack (ns)
      - at least 0
-     - -3.203 (slow), +2.219 (fast), not met
+     - +0.204 (slow), +2.268 (fast)
    * - worst hold slack (ns)
      - at least 0
-     - +0.209 (slow), +0.059 (fast)
+     - +0.308 (slow), +0.115 (fast)
 
 The slow-and-cold and fast-and-hot crossings (ss at -40 °C, ff at 125 °C, each
 at 1.71 and 1.89 V) pass in the same run for the VCO, divider (no mismatch),
@@ -767,8 +769,11 @@ feeds of the four buffers.
 
 The drawn quadrature buffer, 60.6 x 27 um.
 
-The routed control logic (5472 cells, 68466 um² of core at 71 % utilization)
-is not drawn yet as a plot.
+.. image:: plots/layout_logic.png
+   :alt: routed control logic, metal layers
+
+The routed control logic from the ``flow`` bench, metal1 to metal5 and the
+boundary: 5198 cells on 285 x 285 um of core.
 
 Blocks and ports
 ----------------
@@ -881,9 +886,9 @@ budget, but over 200 samples their phase error's mean plus three sigma read
 3.05 and 3.17 degrees at tt and ss_hot against 3.0.
 
 The model does not agree with the transistors within 20 % on the step response
-at tt and ff_cold (93.4 and 322.2 %, ``loop`` bench, extracted). The lock points
-sit where the transistor loop's free-running VCO reads 310 to 1560 ppm below the
-model's fitted tuning curve.
+at ss_hot and ff_cold (29.2 and 106.5 %, 12.8 % at tt, ``loop`` bench, ten cycles
+on transistors, extracted). The two loops start from different equilibria, and
+the ten cycles carry the start's drift.
 
 The VCO takes about 7.6 mW against 7.2 mW (``vco`` bench). With the divide-by-2
 unclocked and the bias on, the four buffers draw 14.5 mW at tt, more than when

@@ -231,9 +231,9 @@ The band search is needed because the bands move by 5 to 6 % between the corners
 (the ``vco`` bench figures above). The pump trim stands in for the original's
 programmable current and keeps the crossover near 1 MHz at every corner (0.98,
 1.11 and 0.89 MHz). Lock from reset to 20 ppm, band search and trim included,
-takes 24.3, 19.6 and 23.5 us against 40 (``model`` bench, the longer of two
+takes 24.3, 19.8 and 23.4 us against 40 (``model`` bench, the longer of two
 targets placed either side of the preset frequency). The static phase error
-after trim is 5.32, 6.39 and 3.59 ps (``loop`` bench, settling run, extracted).
+after trim is 5.42, 6.27 and 3.90 ps (``loop`` bench, settling run, extracted).
 
 Lock detection
 --------------
@@ -319,9 +319,9 @@ flow into the dump branch, so the pump does not fight the preset buffer.
      - 0.11
      - ``preset``, 1.15 V tap, schematic
    * - static phase error after trim (ps, stretch 15)
-     - 5.32
-     - 6.39
-     - 3.59
+     - 5.42
+     - 6.27
+     - 3.90
      - ``loop``, settling run, extracted
 
 These figures show what the technique buys here. A 200 ps lead delivers the
@@ -331,6 +331,8 @@ across the whole vctrl window. The slow and cold and the fast and hot crossings
 hold the mismatch to at most 2.3 % in the same run. The preset settles to within
 1 mV with the pump enabled. The fault ``pump_steering_swapped``, which swaps the
 steering inputs in the pump's port list, reverses the sign of the net charge,
-and the sign-off's fault run catches it on that row. The reference spur and the
-power, where the steady current of both sources and the buffer is paid, are not
-measured yet. They wait for the ``spur`` and ``power`` benches.
+and the sign-off's fault run catches it on that row. The reference spur, where a
+pump's leftover charge a cycle shows, reads -105.1, -104.5 and -105.1 dBc
+against -42 (``spur`` bench, worse trim end). The steady current of both sources
+and the buffer costs 0.69 mW of the 28.51 mW of the whole IP at tt (``power``
+bench).
