@@ -457,7 +457,7 @@ Electrical characteristics
 
 The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, resistors and
 capacitors high) and ff_cold (-40 °C, 1.89 V, resistors and capacitors low).
-The figures come from the whole sign-off run of commit ce03a23, with every
+The figures come from the whole sign-off run of commit 3afec4f, with every
 corner, sample and fault. A figure marked extracted was simulated with the
 drawn divide-by-2 and quadrature buffers extracted (capacitance only) and every
 other block as its schematic, and one marked schematic holds no drawn block.

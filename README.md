@@ -22,9 +22,9 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit ce03a23 on a clean clone
+The figures come from the whole `.ci/run` of commit 3afec4f on a clean clone
 with an empty HOME: both configurations with every corner, sample and fault,
-41.2 minutes on 8 cores and 270 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
+51.4 minutes on 8 cores and 317.8 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -126,44 +126,56 @@ departure from the 55 nm original.
 
 ## Cost of a run
 
-The whole `.ci/run` of commit ce03a23 on a clean clone, with an empty HOME and
-nothing else running on 8 cores, took 41.2 minutes and 270.4 CPU-minutes (user
-15,971 s and system 254 s of `/usr/bin/time -v`), over the 250 CPU-minutes that
-a run should keep to (`signoff/pending`). The machine's speed moved a lot that
-day: the 60 identical `quad` runs of the quadrature configuration took 7.7 CPU-s
-each an hour before that run, 9.3 in it and 11.4 an hour after, and the blocks
-that did not change (`vco`, `counter`, `pump`, faults) took 10 to 20 % more CPU
-than in the whole run of commit c570525 (223.7 CPU-minutes). The whole run of
-commit f4a3afc, whose drawing and figures are the same, took 38.4 minutes and
-253.6 CPU-minutes. The phases are
-signoff's own wall-clock times; the rest of the run installs, builds the
-layouts and the co-simulation image, and runs pytest and the logic testbenches.
+A run's CPU moves with the machine, so it is compared through the five block
+benches that the recent changes left alone (`vco`, `counter`, `mmd`, `pump` and
+`quad`): 52.5 CPU-minutes in the whole run of commit ce03a23, the reference
+below. A run's scale factor is their CPU in that run over 52.5, and its CPU
+divided by the factor should stay within 250 CPU-minutes (`signoff/pending`
+while it does not).
 
-| configuration, phase | what runs | wall time (s) |
+The whole `.ci/run` of commit 3afec4f on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 51.4 minutes and 317.8 CPU-minutes (user
+18,757 s and system 313 s of `/usr/bin/time -v`). Its five block benches took
+55.47 CPU-minutes, a factor of 1.057, so 300.8 CPU-minutes on the reference
+machine. The whole run of commit 09e8285, with the same figures, took 31.3
+minutes and 200.6 CPU-minutes on another machine with a factor of 0.752, so
+266.6. The two machines do not scale alike under a full load: from the one to
+the other the block benches took 1.40 times the CPU, the divider bench 1.92
+times and the flow 1.25 times. The phases are signoff's own wall-clock times;
+the rest of the run installs, builds the layouts and the co-simulation image,
+and runs pytest and the logic testbenches.
+
+| configuration, phase | what runs | wall time (s), 3afec4f |
 |---|---|---|
-| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 80 |
-| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 12 |
-| sscg: spec | every bench at every corner, sample and crossing | 1850 |
-| sscg: faults | three faults, each rerunning its row at every corner | 406 |
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 89 |
+| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 14 |
+| sscg: spec | every bench at every corner, sample and crossing | 2487 |
+| sscg: faults | three faults, each rerunning its row at every corner | 354 |
 
-Each bench's CPU comes from its own prints in that run: `cpu_s` of every block
-bench run, and the `cpu` lines of the loop and model benches (their ngspice,
-Verilator and OpenVAF children).
+The flow bench runs on one thread, and in that run it started 17 minutes into
+the spec phase and ended last, 24 minutes later, so it set the phase's length.
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) |
-| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) |
-| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) |
-| `vco` | three corners, four crossings | 21.4 |
-| `counter` | three corners | 10.9 |
-| `quad` (quadrature) | 20 samples at three corners | 9.3 |
-| `mmd` | three corners, four crossings | 6.9 |
-| `pump` | three corners, four crossings | 4.0 |
-| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 |
-| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 |
-| fault `pump_steering_swapped` | `pump` at three corners | 1.9 |
-| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 |
+Each bench's CPU comes from its own prints: `cpu_s` of every block bench run,
+and the `cpu` lines of the loop, model, spur, power and flow benches (their
+ngspice, Verilator, OpenVAF, Yosys and OpenROAD children).
+
+| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 3afec4f |
+|---|---|---|---|
+| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 71.6 (23.3, 22.3, 26.0) |
+| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 61.1 (19.3, 18.7, 23.1) |
+| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 83.3 (65 runs, 77 s a run) |
+| `flow` | no corners (its own slow and fast corners) | | 17.0 |
+| `spur` | tt, ss_hot, ff_cold | | 7.3 |
+| `power` | tt | | 4.7 |
+| `vco` | three corners, four crossings | 21.4 | 24.3 |
+| `counter` | three corners | 10.9 | 10.2 |
+| `quad` (quadrature) | 20 samples at three corners | 9.3 | 10.5 |
+| `mmd` | three corners, four crossings | 6.9 | 7.0 |
+| `pump` | three corners, four crossings | 4.0 | 3.6 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.3 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 8.4 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.6 |
+| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.9 |
 
 `make` on a fresh clone with an empty HOME, after that run, ran the loop bench
 at tt in 7.9 minutes of wall time and 19.2 CPU-minutes (5.8 and 13.7 after the
