@@ -68,14 +68,21 @@ loop: cosim layout
 	  echo "loop: a row has no figure" >&2; exit 1; \
 	fi
 
-# quadrature yield: 200 mismatch samples at tt and ss_hot, outside CI
-# As for the loop, a missed row still leaves its table, which is the result we want.
-YIELD_TABLE := build/signoff/sscg.sim.divider/spec/table.md
+# quadrature yield: 200 mismatch samples at tt and ss_hot, and CI's 20 at both crossings at 1.71 V, outside CI
+# As for the loop, a missed row still leaves its tables, which are the result we want.
+YIELD := build/signoff/sscg.yield
+YIELD_RUNS := $(YIELD)/corners $(YIELD)/slow_cold $(YIELD)/fast_hot
 
 quadrature-yield: layout
-	@rm -f $(YIELD_TABLE); $(SIGNOFF) sim signoff/sscg.toml divider --samples 200 --corner tt,ss_hot || true
-	@test -s $(YIELD_TABLE) || { echo "quadrature-yield: no results table" >&2; exit 1; }
-	@cat $(YIELD_TABLE)
+	@rm -rf $(YIELD)
+	@$(SIGNOFF) sim signoff/sscg.toml divider --samples 200 --corner tt,ss_hot --out $(YIELD)/corners || true
+	@$(SIGNOFF) sim signoff/sscg.toml divider --samples 20 --corner ss_hot --at temp=-40 --at vdd=1.71 --out $(YIELD)/slow_cold || true
+	@$(SIGNOFF) sim signoff/sscg.toml divider --samples 20 --corner ff_cold --at temp=125 --at vdd=1.71 --out $(YIELD)/fast_hot || true
+	@for run in $(YIELD_RUNS); do \
+	  test -s $$run/spec/table.md || { echo "quadrature-yield: no results table in $$run" >&2; exit 1; }; \
+	  cat $$run/spec/table.md; \
+	done
+	$(PYTHON) benches/quad_yield.py $(YIELD_RUNS)
 
 # one nominal quad run at tt on the drawn blocks, for the two breakdowns below
 SIGMA_RUN := build/signoff/quadrature.sim.quad/spec/quad/tt

@@ -101,14 +101,13 @@ set search_hz = 3.1921875e9
 set fast_hz = 3.18203125e9
 set slow_hz = 3.2015625e9
 
-* Each probe times two periods of the tank. A probe at a new band code starts the tank from
-* its operating point, where the nodesets put the band switches' ends, and times it from 1.2 ns.
+* Each probe starts the tank from its operating point, where the nodesets put the band
+* switches' ends, and times two periods from 1.2 ns, with 7 % of slack in the stop time.
 * The ends of a switch that has just turned follow through 78 kohm: four elements closed in a
 * running tank read 4 % fast 0.6 ns later, and one opened reads 0.09 % slow 1.8 ns later.
-* The second tap's probe of the check continues the first's transient with vctrl stepped,
-* waits 0.2 ns and runs on until two whole periods are past, with 7 % of slack.
+* The check's 1.15 V probe starts afresh too rather than going on from the 0.55 V probe,
+* because the varactor gates would still be following the step of vctrl through their feeds.
 set probes = 0
-set wait = 0.2e-9
 
 * bias and coupling nodes written beside the phases, for the settling figures
 set settle = ( v(ibias_cml) v(ibias_vco) v(xbias.pg) v(xbias.ng) v(xdiv.ck) v(xdiv.ckn) )
@@ -152,46 +151,34 @@ set tune = $preset1
 set stage = 0
 set label = search
 set moved = 0
-set fresh = 1
 set f_slow = 3.2e9
 * the band code the deck was last loaded at
 set loaded = 8
 save v(tp) v(tn)
 while 1
-  if $fresh = 1
-    if $probes gt 0
-      destroy $curplot
-    end
-    if $code = $loaded
-      alter vtune dc = $tune
-    else
-      alterparam code = $code
-      alterparam tune = $tune
-      reset
-      save v(tp) v(tn)
-      set loaded = $code
-    end
-    let start = 1.2e-9 - $wait
-  else
-    let start = time[length(time) - 1]
-    alter vtune dc = $tune
+  if $probes gt 0
+    destroy $curplot
   end
-  let stop_at = start + $wait + 3 / (0.93 * $f_slow)
+  if $code = $loaded
+    alter vtune dc = $tune
+  else
+    alterparam code = $code
+    alterparam tune = $tune
+    reset
+    save v(tp) v(tn)
+    set loaded = $code
+  end
+  set from = 1.2e-9
+  let stop_at = $from + 3 / (0.93 * $f_slow)
   set stop_at = "$&stop_at"
   delete all
   stop when time = $stop_at
-  if $fresh = 1
-    tran 3p 20n 0 3p
-  else
-    resume
-  end
+  tran 3p 20n 0 3p
   let reached = time[length(time) - 1] ge $stop_at * (1 - 1e-9)
   if not reached
     echo "Error: the search transient stopped short of $stop_at s"
     quit 1
   end
-  let from = start + $wait
-  set from = "$&from"
   let vd = v(tp) - v(tn)
   let t_first = 0
   let t_last = 0
@@ -230,9 +217,7 @@ while 1
     if $tune = $preset0
       set f_low = $f_probe
       set tune = $preset2
-      set fresh = 0
     else
-      set fresh = 1
       set f_high = $f_probe
       let too_fast = $f_low gt $fast_hz
       let too_slow = $f_high lt $slow_hz

@@ -10,6 +10,9 @@ from model import measure  # noqa: E402
 
 PHASES = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 
+# phases whose departures from ck0 are printed
+DEPARTING = ("ck90", "ck180", "ck270")
+
 # The deck steps vctrl in one transient, so both windows must lie after its last step.
 CONTROL = "v(vctrl)"
 
@@ -69,7 +72,10 @@ def point_figures(table, target_hz):
         span = cut(t, window)
         errors[name] = measure.quadrature_error(t[span], [table[phase][span] for phase in PHASES], level)
 
+    # signed departures of ck90, ck180 and ck270, for the yield estimate
     span = cut(t, read)
+    departures = measure.phase_departures(t[span], [table[phase][span] for phase in PHASES], level)
+
     tank_hz = measure.frequency(t[span], table["tank"][span], 0.0)
     if abs(tank_hz / target_hz - 1) > TOLERANCE:
         raise ValueError(f"the tank ran at {tank_hz / 1e9:.5f} GHz, "
@@ -88,6 +94,7 @@ def point_figures(table, target_hz):
         "phase_drift_deg": abs(errors["read"][0] - errors["before"][0]),
         "duty_drift_pct": abs(errors["read"][1] - errors["before"][1]),
         "settle_mv": 1000 * settle,
+        **{f"departure_{name}_deg": float(value) for name, value in zip(DEPARTING, departures[1:])},
     }
 
 
@@ -111,8 +118,11 @@ def main():
             stem, unit = name.rsplit("_", 1)
             print(f"{stem}_{point}_{unit} = {value:.6f}" if unit == "ghz" else f"{stem}_{point}_{unit} = {value:.4f}")
 
-    print(f"phase_error_deg = {max(values['phase_error_deg'] for values in figures.values()):.4f}")
+    worse = max(figures.values(), key=lambda values: values["phase_error_deg"])
+    print(f"phase_error_deg = {worse['phase_error_deg']:.4f}")
     print(f"duty_error_pct = {max(values['duty_error_pct'] for values in figures.values()):.4f}")
+    for name in DEPARTING:
+        print(f"departure_{name}_deg = {worse[f'departure_{name}_deg']:.4f}")
 
 
 if __name__ == "__main__":

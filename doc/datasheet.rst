@@ -568,7 +568,8 @@ Limits marked (project row) are the design's own, beside the specification's.
      - 19.8
      - 23.4
      - ``model``, extracted measurements, the longer of two targets placed
-       either side of the preset frequency
+       either side of the preset frequency, lock flag held for two detector
+       windows after it rises
    * - peak reduction at 3.2 GHz, 1 MHz RBW (dB)
      - at least 10
      - 11.70

@@ -232,7 +232,8 @@ The band search is needed because the bands move by 5 to 6 % between the corners
 programmable current and keeps the crossover near 1 MHz at every corner (0.98,
 1.11 and 0.89 MHz). Lock from reset to 20 ppm, band search and trim included,
 takes 24.3, 19.8 and 23.4 us against 40 (``model`` bench, the longer of two
-targets placed either side of the preset frequency). The static phase error
+targets placed either side of the preset frequency, each run held two lock
+detector windows after the flag). The static phase error
 after trim is 5.42, 6.27 and 3.90 ps (``loop`` bench, settling run, extracted).
 
 Lock detection

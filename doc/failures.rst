@@ -519,3 +519,15 @@ The logic misses setup at the slow corner
   the ratio before the MASH come from flops. The flow bench, run by hand on that
   code, read +0.204 ns at the slow corner; timing-driven ABC mapping in place of
   area mapping read -0.134 ns on the same code and was not kept.
+
+The lock runs ended before a window was judged in lock
+  A lock run ended 2.05 us after the lock flag, while the lock detector judges a
+  window of 256 reference cycles (about 2.76 us with its stop cycles, handshakes
+  and verdict) and drops lock only after two bad windows. So no record held a
+  window judged after the flag, and a loss of lock and the restart after it could
+  not show in the lock time. A run now goes on for two whole windows (5.6 us)
+  after the flag, past its 42.5 us when the flag is late. If the flag falls in
+  that time, the run goes on to its whole length, and the lock time is read from
+  the whole record with the flag high at its end. At tt the lock times stay at
+  16.755 and 24.285 us (lock runs alone on the blocks of the whole run of
+  3afec4f), and the two runs took 253 CPU-s.

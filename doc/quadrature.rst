@@ -26,14 +26,19 @@ of the full-depth spread at the 0.85 V tap) and band check (one move when the
 0.55 or 1.15 V tap misses its count), and then steps vctrl by secants until the
 tank is within 100 ppm of 3.2 GHz, and again of 3.184 GHz.
 
-Each of these steps is a segment of a transient that goes on from where the
-last one stopped (``stop when time``, ``alter`` on the band or tune source,
-``resume``), so the tank starts from zero only at a new band code. A probe at a
-new band code times two tank periods from 1.2 ns; the check's second tap and
-every tune probe continue the transient with vctrl stepped. The phases of the
-3.2 GHz point are read over the two 1.6 GHz cycles after the probe that lands,
-and the 3.184 GHz point goes on from there with vctrl stepped again, so it
-stays a case of its own without a cold start. After every segment the deck
+Every probe of the band search and check starts the tank from its operating
+point at its code and tap, and times two tank periods from 1.2 ns. The deck is
+reloaded only at a new band code, and a new tap only moves the tune source
+(``alter``). The check's 1.15 V probe also starts afresh rather than going on
+from the 0.55 V probe with vctrl stepped, because the varactor gates follow a
+step of vctrl through their feeds for about 7 ns, and waiting that long inside
+the transient would add a third to the run. The tune probes and the phase
+windows are segments of one transient that goes on from where the last one
+stopped (``stop when time``, ``alter`` on the tune source, ``resume``), started
+once from the operating point at the band code found. The phases of the 3.2 GHz
+point are read over the two 1.6 GHz cycles after the probe that lands, and the
+3.184 GHz point goes on from there with vctrl stepped again, so it stays a case
+of its own without a cold start. After every segment the deck
 fails the run unless the transient reached its stop and every measure ran, and
 the post script fails it unless both windows lie after the last step of vctrl
 and the tank ran within 0.1 % of its target. The two points' figures are
@@ -43,9 +48,22 @@ A run costs 50 CPU-s on average, printed by the bench as ``cpu_s`` (65 runs,
 54.3 CPU-minutes, whole run of commit 369b795 on 8 busy cores; 38 to 47 s for
 a run alone at tt and its crossings), against about 115 s in the whole run of
 commit a533d19, when every probe started cold and each point ran 12 ns. A run
-takes 6 or 8 band probes and 5 or 6 tune probes. At ff_cold the operating
+takes 6 or 8 band probes and 5 to 7 tune probes. At ff_cold the operating
 point of 12 of the 20 samples still needs ngspice's transient fallback, at one
 to ten of the run's band codes.
+
+When the check's 1.15 V probe went on from the 0.55 V probe, it read the tank
+0.2 ns after the step, with the varactor gates still moving. Starting it afresh
+adds 1 ns of simulation to each check. We ran the nominal bench at tt, ss_hot,
+ff_cold and the four crossings before and after the change (single-bench runs
+with ``--samples 0`` on the working tree of 2026-12-23, two at a time). The
+settled probe reads the 1.15 V tap 0.05 to 0.31 % faster, which leaves every
+check's decision and every band code as it was. The first tune step moves with
+the slope between the taps, so a tune probe came or went in four of the seven
+runs. The phase error moved by at most 0.004 degree and the duty error by at
+most 0.001 %. The 15 runs took 748 s of user time against 723 s before (3 %
+more), within the spread of a loaded machine, where the same point read 41 and
+67 CPU-s in one invocation.
 
 The bench shows how settled the phases are when they are read: for each point
 it prints how far every bias and coupling node's cycle mean, and the phase and
@@ -452,6 +470,91 @@ The drawn buffer's duty error reads at most 0.76 and 1.13 % (mean 0.40 and
 0.67 %) at tt and ss_hot. Its 20-sample rows in CI read a sigma of 0.39 to 0.41
 degree against 0.56 to 0.58 here, so the 20 draws of the bench lie on the
 narrow side, and ss_hot's 200-sample margin to the 3-sigma goal is 0.1 degree.
+
+Signed departures and the share beyond 3 degrees
+------------------------------------------------
+
+The phase error is the largest of three absolute departures, those of ck90,
+ck180 and ck270 from their places after ck0. Such a folded maximum has a longer
+upper tail than a normal figure, so its mean plus three sigma is not its 99.87 %
+point. The bench therefore also prints the signed departures of the worse point
+(``departure_ck90_deg``, ``departure_ck180_deg`` and ``departure_ck270_deg``),
+and CI holds each of them within 3.0 degrees either way at its mean minus and
+plus three sigma over the 20 samples at tt, ss_hot and ff_cold, beside the rows
+on the folded figure. These 20 draws read narrow. The folded figure's sigma is
+0.39 to 0.41 degree over them against 0.56 to 0.58 over 200 samples, so the CI
+rows show more margin than the part has. Even so, at ss_hot the 20 draws
+(samples 1 to 20 of the run below) put ck270's mean minus three sigma at
+-3.04 degrees, outside its row. At tt the widest bound of the three is -2.75
+degrees, and at ff_cold -2.48 (single-bench run of the 20 samples at ff_cold on
+the working tree of 2026-12-23).
+
+``make quadrature-yield`` runs the 200 samples at tt and ss_hot, and then CI's
+20 samples at both crossings at 1.71 V (ss_hot devices at -40 °C, ff_cold
+devices at 125 °C), each ``signoff sim`` into its own folder under
+``build/signoff/sscg.yield``. ``benches/quad_yield.py`` reads every sample's
+departures from its printed figures, because values.csv keeps only the mean and
+three sigma of a row. For each corner and crossing it fits a trivariate normal
+with the samples' means and covariance, and counts the share of 10^6 draws of
+that normal, with a fixed seed, that have any departure beyond 3.0 degrees. The
+count's own sampling error, sqrt(p (1 - p) / 10^6), is 0.001 to 0.03 % at
+these shares. The fit is the larger uncertainty: a bootstrap over the samples, run
+outside the script, puts the share between 0.09 and 0.41 % at tt, between
+0.25 and 0.78 % at ss_hot and between 7 and 17 % at the cold crossing (5th to
+95th percentile).
+
+.. list-table:: Departures and the share beyond 3.0 degrees, ``divider`` bench, drawn blocks extracted (``make quadrature-yield`` on the working tree of 2026-12-23)
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - departure mean, ck90, ck180, ck270 (deg)
+     - sigma (deg)
+     - correlation, ck90 to ck180, ck90 to ck270, ck180 to ck270
+     - share beyond 3.0 deg
+     - phase error mean, sigma, worst (deg)
+     - samples over 2.5, over 3.0 deg
+   * - tt
+     - 200
+     - 0.03, -0.09, -0.03
+     - 0.91, 0.77, 0.93
+     - 0.46, 0.65, 0.52
+     - 0.22 %
+     - 1.07, 0.56, 2.80
+     - 3, 0
+   * - ss_hot
+     - 200
+     - 0.02, -0.09, -0.04
+     - 0.97, 0.87, 0.99
+     - 0.49, 0.64, 0.52
+     - 0.49 %
+     - 1.17, 0.58, 2.79
+     - 5, 0
+   * - ss_hot devices, -40 °C, 1.71 V
+     - 20
+     - -0.49, -0.34, -0.31
+     - 1.13, 1.60, 1.60
+     - 0.81, 0.38, 0.66
+     - 11.3 %
+     - 1.86, 0.68, 3.01
+     - 4, 1
+   * - ff_cold devices, 125 °C, 1.71 V
+     - 20
+     - -0.10, -0.14, -0.18
+     - 0.70, 0.52, 0.72
+     - 0.64, 0.64, 0.44
+     - 0.007 %
+     - 0.83, 0.35, 1.74
+     - 0, 0
+
+Three sigma allows 0.135 % of parts beyond the limit. The shares above are the
+figures of record, and at tt and ss_hot they are over that. At the slow, cold
+crossing the sigma of each departure is 1.2 to 1.8 times that at ss_hot, and
+sample 14 reads 3.01 degrees, so the share there is 11 %. The crossing rows in
+CI hold nominal devices only and do not see this. The duty error over the
+crossing samples reads at most 1.22 % (sample 20 at -40 °C) and 0.77 %.
+The run took 58 minutes and 416 CPU-minutes for 452 runs (55 CPU-s a run) on
+8 cores that other work shared.
 
 Supply difference between the I and Q sides
 -------------------------------------------

@@ -92,8 +92,8 @@ class Setup:
     The MMD restarts at restart_s, the PFD is held in reset until pfd_release_s, and the
     preset switches tie the filter to preset_v until preset_release_s. With control set,
     sscg_ctrl sets all of these from its reset, which is released at restart_s, and band
-    and trim are unused; with stop_at_lock, such a run ends lock_hold_s after sscg_ctrl
-    flags lock.
+    and trim are unused. With stop_at_lock, such a run ends lock_hold_s after sscg_ctrl
+    flags lock, even past stop_s; if the flag falls within that time, it goes on to stop_s.
     """
 
     band: int
@@ -294,41 +294,61 @@ def deck(corner, blocks, setup, label, sampled=True):
             "pre_osdi vco_model.osdi\n"
             f"save x y vctrl vcp diva ref lock calfail{' bandcode trimcode' if setup.control else ''}\n"
             + rail_stops(setup, vdd)
-            + f"tran {SAMPLE_S} {setup.stop_s:.6e} 0 {MAX_STEP_S}\n"
+            + f"tran {SAMPLE_S} {run_length(setup):.6e} 0 {MAX_STEP_S}\n"
             + lock_hold(setup, vdd)
             + f"wrdata {label}.txt v(x) v(y) v(vctrl) v(vcp){saved}\n"
             ".endc\n.end\n")
 
 
+def holds_lock(setup):
+    return setup.control and setup.stop_at_lock
+
+
+def run_length(setup):
+    """The transient's end: a flag just before stop_s still gets its whole hold."""
+    return setup.stop_s + (setup.lock_hold_s if holds_lock(setup) else 0.0)
+
+
 def rail_stops(setup, vdd, at_lock=True):
     """A run through the control logic stops once vctrl reaches a rail: that loop can no longer lock.
-    With stop_at_lock (and at_lock) it also stops when the lock flag rises."""
+    With stop_at_lock (and at_lock) it also stops when the lock flag rises, and at stop_s."""
     if not setup.control:
         return ""
-    flag = "stop when v(lock) > 0.5\n" if setup.stop_at_lock and at_lock else ""
+    flag = (f"stop when v(lock) > 0.5\nstop when time > {setup.stop_s:.6e}\n"
+            if holds_lock(setup) and at_lock else "")
     return f"stop when v(vctrl) < {RAIL_MARGIN_V}\nstop when v(vctrl) > {vdd - RAIL_MARGIN_V}\n" + flag
 
 
 def lock_hold(setup, vdd):
-    """After a stop at the lock flag, the run goes on for lock_hold_s with the rail stops alone.
+    """After a stop at the lock flag, the run goes on for lock_hold_s with the rail stops, and
+    stops early if the flag falls. A run whose flag fell goes on to stop_s.
 
     ngspice pauses the transient at a stop; `delete all` clears the stops and `resume` goes on
     from the same state. With interpolated output a stop on an equal time must meet a sample
-    exactly, so the hold ends at the first sample after its time.
+    exactly, so each stop is on the first sample after its time.
     """
-    if not (setup.control and setup.stop_at_lock):
+    if not holds_lock(setup):
         return ""
-    rails = "".join(f"  {line}\n" for line in rail_stops(setup, vdd, at_lock=False).splitlines())
+    rails = rail_stops(setup, vdd, at_lock=False).splitlines()
     # the control language reads < and > as redirections, so it compares with lt and gt
-    return ("let flagged = (time[length(time) - 1] lt "
-            f"{setup.stop_s * (1 - 1e-9):.9e}) and (v(lock)[length(time) - 1] gt 0.5)\n"
+    last = "[length(time) - 1]"
+    within = f"(v(vctrl){last} gt {RAIL_MARGIN_V}) and (v(vctrl){last} lt {vdd - RAIL_MARGIN_V})"
+    return (f"let flagged = (v(lock){last} gt 0.5) and {within}\n"
             "if flagged\n"
-            f"  let hold_end = time[length(time) - 1] + {setup.lock_hold_s:.4e}\n"
+            f"  let hold_end = time{last} + {setup.lock_hold_s:.4e}\n"
             "  set hold_end = \"$&hold_end\"\n"
             "  delete all\n"
-            + rails
+            + "".join(f"  {line}\n" for line in rails)
             + "  stop when time > $hold_end\n"
+            "  stop when v(lock) < 0.5\n"
             "  resume\n"
+            f"  let fell = (v(lock){last} lt 0.5) and {within}\n"
+            "  if fell\n"
+            "    delete all\n"
+            + "".join(f"    {line}\n" for line in rails)
+            + f"    stop when time > {setup.stop_s:.6e}\n"
+            "    resume\n"
+            "  end\n"
             "end\n")
 
 
@@ -342,17 +362,25 @@ def run(corner, blocks, setup, label):
     corner.run(label, deck(corner, blocks, setup, label))
     waves = read_waves(corner, f"{label}.txt")
     t = waves["time"]
-    early = t.size >= 10 and t[-1] < setup.stop_s * 0.999
-    rail = t.size >= 10 and setup.control and railed(waves, corner.vdd)
-    flag_s = None
-    if t.size >= 10 and setup.control and setup.stop_at_lock and early and not rail:
-        high = np.flatnonzero(column(waves, "lock") > 0.5)
-        if high.size == 0 or t[-1] < t[high[0]] + setup.lock_hold_s * 0.999:
-            raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us, not the hold time "
-                             "after a lock flag")
-        flag_s = float(t[high[0]])
-    stopped = rail or flag_s is not None
-    if t.size < 10 or (early and not stopped):
+    if t.size < 10:
+        raise BenchError(f"the model run {label} wrote only {t.size} samples")
+    full = t[-1] >= setup.stop_s * 0.999
+    rail = setup.control and railed(waves, corner.vdd)
+    flag_s = fell_s = None
+    if setup.control:
+        high = column(waves, "lock") > 0.5
+        if np.any(high):
+            first = int(np.argmax(high))
+            flag_s = float(t[first])
+            low = np.flatnonzero(~high[first:])
+            fell_s = float(t[first + low[0]]) if low.size else None
+    if holds_lock(setup) and not rail:
+        # a held flag ends the run at its hold; one that fell, or none, at stop_s
+        held = flag_s is not None and fell_s is None and t[-1] >= flag_s + setup.lock_hold_s * 0.999
+        if not (held or full):
+            raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us, neither the hold time "
+                             f"after a lock flag nor its whole {setup.stop_s * 1e6:.3f} us")
+    elif not (full or rail):
         raise BenchError(f"the model run {label} stopped at {t[-1] * 1e6:.3f} us of {setup.stop_s * 1e6:.3f}")
     x, y = column(waves, "x"), column(waves, "y")
     radius = np.hypot(x, y)
@@ -361,8 +389,9 @@ def run(corner, blocks, setup, label):
     result = {"time": t, "phase": np.unwrap(np.arctan2(y, x)), "vctrl": column(waves, "vctrl"),
               "vcp": column(waves, "vcp")}
     if setup.control:
-        result["railed_at_s"] = float(t[-1]) if rail and early else None
+        result["railed_at_s"] = float(t[-1]) if rail else None
         result["flagged_at_s"] = flag_s
+        result["fell_at_s"] = fell_s
         result["lock"] = column(waves, "lock")
         result["calfail"] = column(waves, "calfail")
         result["bandcode"] = column(waves, "bandcode")

@@ -132,6 +132,7 @@ class Blocks:
     mmd_delay_s: float
     filter: dict = field(default_factory=dict)
     lag: TuningLag = field(default_factory=TuningLag)
+    supply_pushing_hz_per_v: float = float("nan")
 
 
 # VCO bands
@@ -384,6 +385,34 @@ LAG_STEP_V = 0.02
 LAG_STEP_AT_S = 8e-9
 LAG_STOP_S = 36e-9
 
+# The pushing has a short run of its own, because any change to the lag deck moves the lag. A
+# third copy with the supply step there moved the share by 0.4 % at tt (0.0485 to 0.0483), and a
+# supply step on the first copy after the lag's record by 0.015 %, which still moved a spread
+# figure in its third decimal. After its fast part the pushing creeps by about 3 % over 25 ns;
+# we read it 2 to 6 ns after the step, the larger value, which the upper part of the band sees.
+SUPPLY_STEP_V = 0.02
+SUPPLY_STEP_AT_S = 6e-9
+SUPPLY_SETTLE_S = 2e-9
+SUPPLY_STOP_S = 12e-9
+SUPPLY_CYCLES = 12
+
+
+def vco_copy(name, vctrl_v, step_at_s, vctrl_step_v=0.0, supply="vdd"):
+    """The VCO with its bias block, coil and divider, its nodes suffixed by name, its vctrl stepped."""
+    return (f"* copy {name}\n"
+            f"xbias_{name} en ibias_vco_{name} ibias_cml_{name} ibias_cp_{name} vpre_{name} "
+            f"sel1 sel0 {supply} 0 bias\n"
+            f"xcpload_{name} ibias_cp_{name} ibias_cp_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            f"xcoil_{name} tp_{name} tn_{name} {supply} coil\n"
+            f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} {supply} 0 vco\n"
+            f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
+            f"{supply} 0 div2\n"
+            + tank_route(f"_{name}")
+            + f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {step_at_s:.6e} {vctrl_v:.6f} "
+            f"{step_at_s + 20e-12:.6e} {vctrl_v + vctrl_step_v:.6f})\n"
+            f"ikick_{name} tp_{name} 0 pulse(0 2m 10p 10p 10p 100p 1)\n")
+
 
 def lag_deck(corner, code, vctrl_v):
     """Two copies of the VCO, and a small vctrl step on the second.
@@ -392,30 +421,34 @@ def lag_deck(corner, code, vctrl_v):
     so the start-up ring after the tank kick and the integration error cancel in it.
     """
     vdd = corner.vdd
-    copies = []
-    for name, step in (("a", 0.0), ("b", LAG_STEP_V)):
-        copies.append(f"* copy {name}\n"
-                      f"xbias_{name} en ibias_vco_{name} ibias_cml_{name} ibias_cp_{name} vpre_{name} "
-                      "sel1 sel0 vdd 0 bias\n"
-                      f"xcpload_{name} ibias_cp_{name} ibias_cp_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
-                      "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-                      f"xcoil_{name} tp_{name} tn_{name} vdd coil\n"
-                      f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} vdd 0 vco\n"
-                      f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
-                      "vdd 0 div2\n"
-                      + tank_route(f"_{name}")
-                      + f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {LAG_STEP_AT_S:.6e} {vctrl_v:.6f} "
-                      f"{LAG_STEP_AT_S + 20e-12:.6e} {vctrl_v + step:.6f})\n"
-                      f"ikick_{name} tp_{name} 0 pulse(0 2m 10p 10p 10p 100p 1)\n")
     return (corner.preamble(f"VCO frequency after a {LAG_STEP_V * 1e3:.0f} mV vctrl step at band {code}")
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             + band_sources(code, vdd)
-            + "".join(copies)
+            + vco_copy("a", vctrl_v, LAG_STEP_AT_S)
+            + vco_copy("b", vctrl_v, LAG_STEP_AT_S, LAG_STEP_V)
             + ".option klu\n"
             ".control\n"
             f"tran {VCO_STEP_S:.0e} {LAG_STOP_S:.6e} 0 {VCO_STEP_S:.0e}\n"
             "wrdata vco_lag v(tp_a) v(tn_a) v(tp_b) v(tn_b)\n"
+            ".endc\n.end\n")
+
+
+def pushing_deck(corner, code, vctrl_v):
+    """Two copies of the VCO as in the lag deck, the second on a supply of its own that steps."""
+    vdd = corner.vdd
+    return (corner.preamble(f"VCO frequency after a {SUPPLY_STEP_V * 1e3:.0f} mV supply step at band {code}")
+            + f"venable en 0 {vdd}\n"
+            f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
+            f"vsupplyb vdd_b 0 pwl(0 {vdd} {SUPPLY_STEP_AT_S:.6e} {vdd} {SUPPLY_STEP_AT_S + 20e-12:.6e} "
+            f"{vdd + SUPPLY_STEP_V:.6f})\n"
+            + band_sources(code, vdd)
+            + vco_copy("a", vctrl_v, SUPPLY_STEP_AT_S)
+            + vco_copy("b", vctrl_v, SUPPLY_STEP_AT_S, supply="vdd_b")
+            + ".option klu\n"
+            ".control\n"
+            f"tran {VCO_STEP_S:.0e} {SUPPLY_STOP_S:.6e} 0 {VCO_STEP_S:.0e}\n"
+            "wrdata vco_pushing v(tp_a) v(tn_a) v(tp_b) v(tn_b)\n"
             ".endc\n.end\n")
 
 
@@ -444,39 +477,61 @@ def lag_band(bands):
     return min(bands.measured, key=lambda code: abs(bands.frequency(code, PRESET_V) - VCO_TARGET_HZ))
 
 
+def cycles_gained(waves, step_at_s, least, run):
+    """Cycles that the second copy has gained on the first since a step, and the time since it."""
+    t = waves["time"]
+    steady = []
+    for name in ("a", "b"):
+        rises = measure.crossings(t, column(waves, f"tp_{name}") - column(waves, f"tn_{name}"), 0.0)
+        steady.append(rises[rises > step_at_s - 2e-9])
+    count = min(side.size for side in steady)
+    if count < least:
+        raise BenchError(f"the {run} run gave only {count} VCO cycles after the step")
+    first, second = (side[:count] for side in steady)
+    if abs(second[0] - first[0]) > 0.25 / VCO_TARGET_HZ:
+        raise BenchError(f"the two copies of the {run} run were out of step before the step")
+    after = first > step_at_s + 20e-12
+    # the stepped copy's edges come early by the cycles it has gained
+    gained = -(second - first) * VCO_TARGET_HZ
+    gained = gained - np.mean(gained[~after][-5:])
+    return first[after] - step_at_s, gained[after]
+
+
 def measure_lag(corner, bands):
     """The lag at the band and voltage that put the VCO on its target."""
     code = lag_band(bands)
     vctrl_v = bands.voltage_for(code, VCO_TARGET_HZ)
     corner.run("vco_lag", lag_deck(corner, code, vctrl_v))
-    waves = corner.waves("vco_lag")
-    t = waves["time"]
-    steady = []
-    for name in ("a", "b"):
-        rises = measure.crossings(t, column(waves, f"tp_{name}") - column(waves, f"tn_{name}"), 0.0)
-        steady.append(rises[rises > LAG_STEP_AT_S - 2e-9])
-    count = min(side.size for side in steady)
-    if count < 50:
-        raise BenchError(f"the lag run gave only {count} VCO cycles after the step")
-    first, second = (side[:count] for side in steady)
-    if abs(second[0] - first[0]) > 0.25 / VCO_TARGET_HZ:
-        raise BenchError("the two copies of the lag run were out of step before the vctrl step")
-    after = first > LAG_STEP_AT_S + 20e-12
-    # the stepped copy's edges come early by the cycles it has gained
-    gained = -(second - first) * VCO_TARGET_HZ
-    gained = gained - np.mean(gained[~after][-5:])
-    lag = fit_lag(first[after] - LAG_STEP_AT_S, gained[after])
+    lag = fit_lag(*cycles_gained(corner.waves("vco_lag"), LAG_STEP_AT_S, 50, "lag"))
     if not 0 <= lag.share <= 1 or lag.residual > 0.05:
         raise BenchError(f"the VCO's response to a vctrl step does not fit a first-order lag "
                          f"(share {lag.share:.3f}, tau {lag.tau_s * 1e9:.2f} ns, residual {lag.residual:.1%})")
     return lag
 
 
+def measure_pushing(corner, bands):
+    """Supply pushing (Hz/V) of the VCO with its bias block, at the lag's band and voltage."""
+    code = lag_band(bands)
+    vctrl_v = bands.voltage_for(code, VCO_TARGET_HZ)
+    corner.run("vco_pushing", pushing_deck(corner, code, vctrl_v))
+    seconds, cycles = cycles_gained(corner.waves("vco_pushing"), SUPPLY_STEP_AT_S, SUPPLY_CYCLES, "pushing")
+    settled = seconds > SUPPLY_SETTLE_S
+    if np.count_nonzero(settled) < SUPPLY_CYCLES:
+        raise BenchError(f"the pushing run holds {np.count_nonzero(settled)} VCO cycles after the supply step settled")
+    slope, offset = np.polyfit(seconds[settled], cycles[settled], 1)
+    residual = np.sqrt(np.mean((slope * seconds[settled] + offset - cycles[settled]) ** 2))
+    if residual > 0.05 * np.ptp(cycles[settled]):
+        raise BenchError(f"the VCO's frequency after the supply step is not steady (residual {residual:.2e} cycles "
+                         f"against a change of {np.ptp(cycles[settled]):.2e})")
+    return float(slope / SUPPLY_STEP_V)
+
+
 def measure_blocks(corner, band=None, trim=None):
     """Every block at the corner, the decks side by side.
 
     With a band code, only that band is measured, and the lag at it; the table then serves that
-    band alone. With a trim code, only that trim's pump currents are measured.
+    band alone, and the supply pushing, which only the noise budget uses, is left unmeasured
+    (NaN). With a trim code, only that trim's pump currents are measured.
     """
     codes = range(BAND_BITS + 1) if band is None else (band,)
     if band is not None and not 0 <= band <= BAND_BITS:
@@ -488,7 +543,9 @@ def measure_blocks(corner, band=None, trim=None):
         rows = [row.result() for row in rows]
         bands = BandTable(np.array(rows)) if band is None else BandTable.single(band, rows[0])
         lag = pool.submit(measure_lag, corner, bands)
+        pushing = pool.submit(measure_pushing, corner, bands) if band is None else None
         timing = pool.submit(measure_timing, corner)
         filter_values = pool.submit(measure_filter, corner)
         clock_s, reset_s, mmd_s = timing.result()
-        return Blocks(bands, pump.result(), clock_s, reset_s, mmd_s, filter_values.result(), lag.result())
+        return Blocks(bands, pump.result(), clock_s, reset_s, mmd_s, filter_values.result(), lag.result(),
+                      float("nan") if pushing is None else pushing.result())

@@ -14,8 +14,12 @@ from model.corner import (BAND_BITS, PRESET_V, REFERENCE_HZ, TRIM_REFERENCE_HZ_P
 LOCK_PPM = 20
 LOCK_WINDOW_CYCLES = 20
 LOCK_HOLD_S = 2e-6
-# a run stopped at the lock flag goes on for the hold time and five reference cycles more
-LOCK_HOLD_SPARE_S = 50e-9
+# A lock detector window counts 256 reference cycles; with the counter's stop cycles, the
+# handshakes through the synchronizers and the verdict's steps it takes about 276. A run
+# stopped at the lock flag goes on for two whole windows after it, so that a loss of lock
+# in either of them shows.
+DETECTOR_WINDOW_CYCLES = 280
+FLAG_HOLD_S = 2 * DETECTOR_WINDOW_CYCLES / REFERENCE_HZ
 # a lock run whose band still sits at its first probe this long after the start has no search
 LOCK_PROBE_S = 5e-6
 TARGET_OFFSET_STEPS = 0.6
@@ -187,9 +191,9 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
     0.6 of a band step above or below the preset frequency of the nominal band.
 
     simulator picks the control logic's Verilator library or its Icarus image. With
-    stop_at_lock a run ends the hold time after sscg_ctrl flags lock; one whose lock time
-    cannot be read from that record runs again for the whole LOCK_RUN_S. Each run is named
-    prefix_side.
+    stop_at_lock a run ends two detector windows after sscg_ctrl flags lock, or goes on to
+    LOCK_RUN_S if the flag falls; one whose lock time cannot be read from the shorter record
+    runs again for the whole LOCK_RUN_S. Each run is named prefix_side.
     """
     step = blocks.bands.step(band)
     preset_hz = float(blocks.bands.frequency(band, PRESET_V))
@@ -199,7 +203,7 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
         setup = deck.Setup(band=band, trim=0, preset_v=PRESET_V, restart_s=RESET_RELEASE_S,
                            pfd_release_s=0, preset_release_s=0, first_reference_s=5e-9, stop_s=LOCK_RUN_S,
                            shift_hz=shift, control=True, control_simulator=simulator, stop_at_lock=stop_at_lock,
-                           lock_hold_s=LOCK_HOLD_S + LOCK_HOLD_SPARE_S)
+                           lock_hold_s=FLAG_HOLD_S)
         setups[side] = setup
         jobs.append(lambda setup=setup, side=side: lock_run(corner, blocks, setup, f"{prefix}_{side}"))
     results = dict(zip(setups, in_parallel(jobs)))
@@ -212,15 +216,18 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
         end_v = float(run["vctrl"][-1])
         chosen = min(range(BAND_BITS + 1), key=lambda code: abs(shifted.frequency(code, end_v) - VCO_TARGET_HZ))
         offset = (VCO_TARGET_HZ - float(shifted.frequency(chosen, PRESET_V))) / step
+        fell = run.get("fell_at_s")
         details[side] = {"shift_hz": setup.shift_hz, "lock_flag_us": first_high(run, "lock"),
+                         "lock_fell_us": None if fell is None else fell * 1e6,
                          "band": chosen, "offset_steps": offset,
                          "cal_fail": bool(np.any(run.get("calfail", np.zeros(1)) > 0.5)),
                          "vctrl_end": float(run["vctrl"][-1]), "railed_at_s": run.get("railed_at_s"),
                          "band_code_end": int(round(float(run["bandcode"][-1]))),
                          "trim_code_end": int(round(float(run["trimcode"][-1])))}
-        ended = (f"the hold time after the lock flag at {run['flagged_at_s'] * 1e6:.3f} us"
-                 if run.get("flagged_at_s") is not None else
-                 "at a rail" if run.get("railed_at_s") is not None else "at its full length")
+        ended = ("at a rail" if run.get("railed_at_s") is not None else
+                 f"at its full length, the lock flag having fallen at {fell * 1e6:.3f} us" if fell is not None else
+                 f"two detector windows after the lock flag at {run['flagged_at_s'] * 1e6:.3f} us"
+                 if short_record(run, setup) else "at its full length")
         print(f"lock {side}: {simulator} logic, band code {details[side]['band_code_end']} and trim code "
               f"{details[side]['trim_code_end']} at the end, "
               f"run ended {ended} at {run['time'][-1] * 1e6:.3f} us", file=sys.stderr)
@@ -229,16 +236,16 @@ def lock_runs(corner, blocks, band, simulator="verilator", stop_at_lock=True, si
 
 def lock_run(corner, blocks, setup, label):
     """One lock run, with its lock time (None when vctrl reached a rail or the loop never held
-    lock) as lock_time_s. A run stopped after the lock flag before the lock time can be read
-    goes again in full."""
+    lock) as lock_time_s. A run that ended after a held lock flag before the lock time can be
+    read goes again in full."""
     run = deck.run(corner, blocks, setup, label)
     if not left_first_probe(run["time"], run["bandcode"], setup.restart_s):
         raise BenchError(f"the {label} run's band stayed at its first probe, code "
                          f"{probe_code(run['time'], run['bandcode'], setup.restart_s)}, for "
                          f"{LOCK_PROBE_S * 1e6:.1f} us: the control logic did not search")
     reading = run_lock_time(run, setup)
-    if reading is None and run.get("flagged_at_s") is not None:
-        print(f"{label}: no lock time in the record that ended {LOCK_HOLD_S * 1e6:.1f} us after the lock flag at "
+    if reading is None and short_record(run, setup):
+        print(f"{label}: no lock time in the record that ended {setup.lock_hold_s * 1e6:.1f} us after the lock flag at "
               f"{run['flagged_at_s'] * 1e6:.3f} us, run again to {setup.stop_s * 1e6:.1f} us", file=sys.stderr)
         run = deck.run(corner, blocks, deck.Setup(**{**vars(setup), "stop_at_lock": False}), label)
         reading = run_lock_time(run, setup)
@@ -246,8 +253,20 @@ def lock_run(corner, blocks, setup, label):
     return run
 
 
+def short_record(run, setup):
+    """A record that ended at the hold after the lock flag, before the run's whole length."""
+    return run.get("flagged_at_s") is not None and run["time"][-1] < setup.stop_s * 0.999
+
+
 def run_lock_time(run, setup):
+    """Lock time of a run through the control logic: reached within LOCK_PPM, held to the end of
+    the record, and the lock flag high at that end. A shorter record whose flag fell gives none."""
     if run.get("railed_at_s") is not None:
+        return None
+    flag = np.asarray(run["lock"]) > 0.5
+    if not flag[-1]:
+        return None
+    if short_record(run, setup) and not np.all(flag[np.argmax(flag):]):
         return None
     ends, errors = frequency_errors(run["time"], run["phase"], setup.first_reference_s, setup.restart_s)
     return lock_time(ends, errors, setup.restart_s)
@@ -361,6 +380,8 @@ def main(argv):
         cpu["lock runs"] = children_cpu() - began
         for side, detail in details.items():
             flag = "never" if detail["lock_flag_us"] is None else f"{detail['lock_flag_us']:.3f} us"
+            if detail["lock_fell_us"] is not None:
+                flag += f" and fell at {detail['lock_fell_us']:.3f} us"
             print(f"lock {side}: table shifted {detail['shift_hz'] / 1e6:+.2f} MHz, band {detail['band']} "
                   f"with the target {detail['offset_steps']:+.2f} steps from its preset, lock flag {flag}, "
                   f"calibration failure {detail['cal_fail']}, "
@@ -419,6 +440,16 @@ def main(argv):
             print(f"jitter_ps = {budget['jitter_ps']:.4f}")
             for name, value in budget["sources_ps"].items():
                 print(f"jitter_source_{name}_ps = {value:.4f}", file=sys.stderr)
+
+            # supply sensitivities at the lock point, and the supply noise that the jitter row allows
+            pushing = blocks.supply_pushing_hz_per_v
+            delay = budget["supply_delay_s_per_v"]
+            print(f"vco_supply_pushing_mhz_per_v = {pushing / 1e6:.2f}")
+            print(f"phase_supply_delay_ps_per_mv = {delay * 1e9:.4f}")
+            for name, value in budget["buffer_delays_s_per_v"].items():
+                print(f"phase supply delay {name}: {value * 1e9:+.4f} ps/mV", file=sys.stderr)
+            limit = noise.supply_noise_limit(budget["total"], values, pushing, delay, noise.jitter_limit_s(corner.root))
+            print(f"supply_noise_limit_nv_rthz = {limit * 1e9:.0f}")
     except (BenchError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         status = 1

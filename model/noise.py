@@ -1,6 +1,7 @@
 """Jitter budget of the loop at one corner, spread off."""
 
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -49,6 +50,14 @@ DIVIDER_KICKS = 8
 DIVIDER_SPACING_S = 2.6e-9
 DIVIDER_KICK_C = 1e-15
 DIVIDER_EDGES = 8
+# The buffers' supply steps at the end of the divider's run without kicks, which goes on for the
+# window that the phases' edges are read in. After a step the edges ring for about 1 ns, then
+# creep back by about a sixth over 30 ns as the buffers' AC coupling settles. We read them 1 to
+# 2.5 ns after the step, where the shift is largest and holds for the upper part of the band.
+BUFFER_STEP_V = 0.01
+BUFFER_SETTLE_S = 1e-9
+BUFFER_WINDOW_S = 1.5e-9
+PHASES = ("ck0", "ck90", "ck180", "ck270")
 CML_UNIT_A = 50e-6
 # output and tap loads, with the MMD's clock input on the ck0 tap
 PHASE_BUFFERS = (("ck0", "ip", "in", "50f", "17f"), ("ck90", "qp", "qn", "50f", None),
@@ -56,6 +65,9 @@ PHASE_BUFFERS = (("ck0", "ip", "in", "50f", "17f"), ("ck90", "qp", "qn", "50f", 
 VCO_BIAS_A = 100e-6
 PUMP_UNIT_A = 200e-6
 PULSE_STOP_S = 24e-9
+# Steps of at most 4 ps take a third off the pulse run and move the pulse by 0.016 ps at tt
+# (244.368 to 244.385 ps); 8 ps moved it by 0.2 ps.
+PULSE_MAX_STEP_S = 4e-12
 
 
 # closed forms
@@ -369,8 +381,16 @@ def drive_of(waves):
     return float(np.mean(tp)), float((np.max(tp) - np.min(tp)) / 2), float(frequency)
 
 
-def divider_deck(corner, title, drive, kicks=""):
+def divider_deck(corner, title, drive, kicks="", supply_step=None):
+    """The divider and the four phase buffers on an ideal drive; with supply_step (V, s), the buffers'
+    own supply steps by V at s."""
     middle, amplitude, frequency = drive
+    if supply_step is None:
+        buffers = f"vbuffers vdd_buf 0 {corner.vdd}\n"
+    else:
+        step_v, at_s = supply_step
+        buffers = (f"vbuffers vdd_buf 0 pwl(0 {corner.vdd} {at_s:.6e} {corner.vdd} {at_s + 20e-12:.6e} "
+                   f"{corner.vdd + step_v:.6f})\n")
     return (corner.preamble(title)
             + KLU
             + "* The tank swing comes from an ideal source, so only the divider's own noise is seen.\n"
@@ -378,7 +398,8 @@ def divider_deck(corner, title, drive, kicks=""):
             f"vtn tn 0 sin({middle:.4f} {amplitude:.4f} {frequency:.6e} 0 0 180)\n"
             + _CML_LINE
             + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
-            + "".join(f"x{name} {positive} {negative} {name} {name}_tap ibias_cml vdd 0 qbuf\n"
+            + buffers
+            + "".join(f"x{name} {positive} {negative} {name} {name}_tap ibias_cml vdd_buf 0 qbuf\n"
                       f"c{name} {name} 0 {load}\n" + (f"c{name}_tap {name}_tap 0 {tap_load}\n" if tap_load else "")
                       for name, positive, negative, load, tap_load in PHASE_BUFFERS)
             + "istart ip 0 pulse(0 200u 0 20p 20p 100p 1)\n"
@@ -413,13 +434,41 @@ def latch_nodes(netlist):
             for latch in ("xmaster", "xslave") for node in ("track", "hold")}
 
 
+def supply_delays(waves, drive, at_s, step_v, vdd):
+    """Shift (s/V) of each phase's rising edges against the drive after the buffers' supply steps.
+
+    Each side of the step is read at half its own supply, the threshold of a gate on it.
+    """
+    period = 2 / drive[2]
+    t = waves["time"]
+    if t[-1] < at_s + BUFFER_SETTLE_S + BUFFER_WINDOW_S * 0.999:
+        raise BenchError(f"the run with the buffers' supply step stopped at {t[-1] * 1e9:.2f} ns")
+    shifts = []
+    for name in PHASES:
+        level = column(waves, name)
+        before = measure.crossings(t, level, vdd / 2, "rise")
+        before = before[(before > at_s - BUFFER_WINDOW_S) & (before < at_s)]
+        after = measure.crossings(t, level, (vdd + step_v) / 2, "rise")
+        after = after[after > at_s + BUFFER_SETTLE_S]
+        if before.size < 2 or after.size < 2:
+            raise BenchError(f"{name} has too few rising edges around the buffers' supply step")
+
+        def on_grid(edges):
+            return edges - period * np.round((edges - before[0]) / period)
+
+        shifts.append((np.mean(on_grid(after)) - np.mean(on_grid(before))) / step_v)
+    return np.array(shifts)
+
+
 def divider_jitter_s(corner, drive):
-    """rms jitter of the divider's rising I edges from its own device noise.
+    """rms jitter of the divider's rising I edges from its own device noise, and the shift (s/V)
+    of the four phases' rising edges with the buffers' supply.
 
     Kicks on ip and qp give the delay of the rising and falling edges of ck0 that follow. By the
     divider's symmetry a falling edge's delay for a kick on ip is a rising edge's delay for the same
     kick on in (and qp for qn), so summing both kinds of edge counts all four latch outputs. The
-    kicks on ip and on qp go at the same instants in runs of their own.
+    kicks on ip and on qp go at the same instants in runs of their own. The run without kicks goes
+    on after the others stop, with the buffers' supply stepped.
     """
     period = 2 / drive[2]
     first = kick_times(DIVIDER_KICKS, 3e-9, period, DIVIDER_SPACING_S)
@@ -427,13 +476,16 @@ def divider_jitter_s(corner, drive):
     stop = first[-1] + DIVIDER_SPACING_S + 0.2e-9
     inner = latch_nodes(corner.netlist)
     probes = "v(ck0) v(ip) v(in) v(qp) v(qn) " + " ".join(f"v({node})" for node in inner.values())
-    runs = {"noise_divider_reference": "",
-            "noise_divider_ip": f"ikickip 0 ip pwl({_pulses(first, DIVIDER_KICK_C)})\n",
-            "noise_divider_qp": f"ikickqp 0 qp pwl({_pulses(second, DIVIDER_KICK_C)})\n"}
+    step = (BUFFER_STEP_V, stop)
+    runs = {"noise_divider_reference": ("", step, stop + BUFFER_SETTLE_S + BUFFER_WINDOW_S),
+            "noise_divider_ip": (f"ikickip 0 ip pwl({_pulses(first, DIVIDER_KICK_C)})\n", None, stop),
+            "noise_divider_qp": (f"ikickqp 0 qp pwl({_pulses(second, DIVIDER_KICK_C)})\n", None, stop)}
 
     def run(name):
-        corner.run(name, divider_deck(corner, "divider " + name.split("_")[-1], drive, runs[name])
-                   + f".control\ntran {STEP_S} {stop:.4e} 0 {STEP_S}\nwrdata {name}.txt {probes}\n.endc\n.end\n")
+        kicks, supply_step, end = runs[name]
+        saved = probes + (" v(ck90) v(ck180) v(ck270)" if supply_step else "")
+        corner.run(name, divider_deck(corner, "divider " + name.split("_")[-1], drive, kicks, supply_step)
+                   + f".control\ntran {STEP_S} {end:.4e} 0 {STEP_S}\nwrdata {name}.txt {saved}\n.endc\n.end\n")
         return corner.waves(f"{name}.txt")
 
     reference, kicked_ip, kicked_qp = in_parallel([lambda name=name: run(name) for name in runs])
@@ -477,7 +529,7 @@ def divider_jitter_s(corner, drive):
                                                    for index in range(len(devices))]), WHITE_HZ)
     node_noise = np.bincount(owners, weights=white)
     variance = period / DIVIDER_KICKS / 2 * np.sum(node_noise * np.sum(delays ** 2, axis=1))
-    return float(np.sqrt(variance))
+    return float(np.sqrt(variance)), supply_delays(reference, drive, stop, BUFFER_STEP_V, vdd)
 
 
 def operating_point_deck(corner, vctrl, band):
@@ -549,7 +601,7 @@ def pulse_deck(corner, vctrl, trim):
             + "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
             f"vhold vcp 0 {vctrl:.4f}\n"
             ".control\n"
-            f"tran 2p {PULSE_STOP_S:.4e} 0 2p\n"
+            f"tran 2p {PULSE_STOP_S:.4e} 0 {PULSE_MAX_STEP_S:.0e}\n"
             "wrdata noise_pulse.txt v(up) v(dn)\n"
             ".endc\n.end\n")
 
@@ -682,7 +734,7 @@ def jitter_budget(corner, loop_values, vctrl, band, trim=None):
     sources["buffer"] = 4 * edge_spectrum(ASSUMED_EDGE_JITTER_S["buffer"], PHASE_HZ, PHASE_HZ)
 
     # the ÷2 sits inside the loop, so the loop takes out its slow part; referred to the VCO
-    divider_sigma = divider_jitter_s(corner, drive_of(reference_waves))
+    divider_sigma, buffer_delays = divider_jitter_s(corner, drive_of(reference_waves))
     sources["divider"] = (4 * edge_spectrum(divider_sigma, PHASE_HZ, PHASE_HZ)
                           * np.abs(transfer.from_vco(loop_values, f)) ** 2)
 
@@ -701,12 +753,74 @@ def jitter_budget(corner, loop_values, vctrl, band, trim=None):
         "phase_margin_deg": transfer.phase_margin_deg(loop_values),
         "pump_pulse_s": pulse,
         "divider_edge_s": divider_sigma,
+        "buffer_delays_s_per_v": dict(zip(PHASES, buffer_delays)),
+        # the phase that moves most
+        "supply_delay_s_per_v": float(buffer_delays[np.argmax(np.abs(buffer_delays))]),
         "cpu_s": sum(seconds for name, seconds in corner.cpu.items() if name.startswith("noise_")),
     }
     for group, names in GROUPS.items():
         share = sum(phases_spectra[name] for name in names)
         result[f"jitter_{group}_ps"] = jitter_s(f, share, PHASE_HZ) * 1e12
     return result
+
+
+# supply noise
+
+def supply_transfer(values, pushing_hz_per_v, delay_s_per_v, offsets, sign=1):
+    """Phase of the 1.6 GHz phases (rad) per volt on the supply, at each offset.
+
+    The VCO's pushing reaches them through the loop's high-pass, as the VCO's own noise does,
+    and halved by the divider; the buffers' delay reaches them directly. sign sets the sign
+    of the second path against the first.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    vco = pushing_hz_per_v / (1j * offsets) * transfer.from_vco(values, offsets) / 2
+    return vco + sign * 2 * np.pi * PHASE_HZ * delay_s_per_v
+
+
+def supply_spectrum(values, pushing_hz_per_v, delay_s_per_v, density_v, offsets=OFFSETS_HZ):
+    """Phase noise of the 1.6 GHz phases from a flat supply noise of density_v (V/sqrt(Hz)).
+
+    Both paths carry the same supply noise, so they add as amplitudes, not as powers. Their
+    signs come from step responses and may not hold across the band, so we take the sign
+    between them that gives more jitter.
+    """
+    for name, value in (("pushing", pushing_hz_per_v), ("delay", delay_s_per_v), ("density", density_v)):
+        if not np.isfinite(value):
+            raise ValueError(f"the supply {name} is {value}, not a number")
+    if density_v < 0:
+        raise ValueError(f"a supply noise density of {density_v} V/sqrt(Hz) is negative")
+    spectra = [np.abs(supply_transfer(values, pushing_hz_per_v, delay_s_per_v, offsets, sign)) ** 2 * density_v ** 2
+               for sign in (1, -1)]
+    return max(spectra, key=lambda spectrum: np.trapezoid(spectrum, offsets))
+
+
+def supply_noise_limit(device, values, pushing_hz_per_v, delay_s_per_v, limit_s, offsets=OFFSETS_HZ):
+    """Largest flat supply noise density (V/sqrt(Hz)) over the offsets that keeps the jitter of the
+    device noise spectrum `device` plus the supply term within limit_s."""
+    own = jitter_s(offsets, device, PHASE_HZ)
+    if own >= limit_s:
+        raise ValueError(f"device noise alone gives {own * 1e12:.3f} ps, so no supply noise fits within "
+                         f"{limit_s * 1e12:.2f} ps")
+    per_volt = jitter_s(offsets, supply_spectrum(values, pushing_hz_per_v, delay_s_per_v, 1.0, offsets), PHASE_HZ)
+    if per_volt == 0:
+        raise ValueError("neither the VCO's frequency nor the buffers' delay moves with the supply, "
+                         "so no supply noise density bounds the jitter")
+    return float(np.sqrt(limit_s ** 2 - own ** 2) / per_volt)
+
+
+def jitter_limit_s(root, limits="signoff/sscg.limits.toml"):
+    """Limit of the specification's jitter row, read from its limits file."""
+    path = Path(root) / limits
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+    found = [row["max"] for row in rows
+             if row.get("figure") == "model.jitter_ps" and "max" in row and not row.get("stretch")]
+    if len(found) != 1:
+        raise BenchError(f"{path} holds {len(found)} jitter rows with a limit, needs one")
+    return float(found[0]) * 1e-12
 
 
 def save_budget(budget, path):

@@ -115,9 +115,81 @@ def test_lock_compare_needs_a_finished_model_corner(tmp_path, capsys):
 
 def test_lock_run_goes_on_for_the_hold_time_after_the_flag():
     setup = deck.Setup(band=8, trim=0, preset_v=0.85, restart_s=20e-9, pfd_release_s=0, preset_release_s=0,
-                       first_reference_s=5e-9, stop_s=42.5e-6, control=True, stop_at_lock=True, lock_hold_s=2.05e-6)
+                       first_reference_s=5e-9, stop_s=42.5e-6, control=True, stop_at_lock=True, lock_hold_s=5.6e-6)
     text = deck.lock_hold(setup, 1.8)
-    assert "stop when v(lock)" not in text
-    assert "+ 2.0500e-06" in text and "resume" in text and "stop when v(vctrl) <" in text
-    assert "stop when v(lock) > 0.5" in deck.rail_stops(setup, 1.8)
-    assert deck.lock_hold(deck.Setup(**{**vars(setup), "stop_at_lock": False}), 1.8) == ""
+    hold = text[:text.index("let fell")]
+    assert "+ 5.6000e-06" in hold and "resume" in hold and "stop when v(vctrl) <" in hold
+    assert "stop when v(lock) < 0.5" in hold and "stop when v(lock) > 0.5" not in hold
+    # a flag that falls within the hold sends the run on to its whole length
+    assert "stop when time > 4.250000e-05" in text[text.index("if fell"):]
+    stops = deck.rail_stops(setup, 1.8)
+    assert "stop when v(lock) > 0.5" in stops and "stop when time > 4.250000e-05" in stops
+    # a flag just before the end still gets its whole hold
+    assert deck.run_length(setup) == pytest.approx(48.1e-6)
+    plain = deck.Setup(**{**vars(setup), "stop_at_lock": False})
+    assert deck.lock_hold(plain, 1.8) == ""
+    assert deck.run_length(plain) == pytest.approx(42.5e-6)
+
+
+def lock_record(stop_s, flag_from_s, flag_until_s=None):
+    """A run at 20 ppm lock from 3 us whose flag rises at flag_from_s and may fall again."""
+    t = np.arange(0, stop_s, 1e-9)
+    flag = (t >= flag_from_s) & ((t < flag_until_s) if flag_until_s is not None else True)
+    return {"time": t, "phase": np.zeros_like(t), "lock": flag.astype(float), "railed_at_s": None,
+            "flagged_at_s": float(t[np.argmax(flag)]) if np.any(flag) else None}
+
+
+def test_lock_held_through_the_windows_gives_a_lock_time():
+    from model import model_bench
+
+    setup = deck.Setup(band=8, trim=0, preset_v=0.85, restart_s=20e-9, pfd_release_s=0, preset_release_s=0,
+                       first_reference_s=5e-9, stop_s=42.5e-6, control=True, stop_at_lock=True,
+                       lock_hold_s=model_bench.FLAG_HOLD_S)
+    held = lock_record(10e-6 + model_bench.FLAG_HOLD_S, 10e-6)
+    assert model_bench.short_record(held, setup)
+    assert model_bench.run_lock_time(held, setup) is not None
+
+
+def test_flag_that_falls_gives_no_lock_time_from_the_short_record():
+    from model import model_bench
+
+    setup = deck.Setup(band=8, trim=0, preset_v=0.85, restart_s=20e-9, pfd_release_s=0, preset_release_s=0,
+                       first_reference_s=5e-9, stop_s=42.5e-6, control=True, stop_at_lock=True,
+                       lock_hold_s=model_bench.FLAG_HOLD_S)
+    # the flag falls and rises again within the short record
+    fell = lock_record(10e-6 + model_bench.FLAG_HOLD_S, 10e-6)
+    fell["lock"][(fell["time"] > 12e-6) & (fell["time"] < 13e-6)] = 0.0
+    assert model_bench.short_record(fell, setup)
+    assert model_bench.run_lock_time(fell, setup) is None
+    # a whole record whose flag fell and stayed low holds no lock
+    lost = lock_record(42.5e-6, 10e-6, 20e-6)
+    assert not model_bench.short_record(lost, setup)
+    assert model_bench.run_lock_time(lost, setup) is None
+    # a restart that locks again reads from the whole record
+    again = lock_record(42.5e-6, 10e-6, 20e-6)
+    again["lock"][again["time"] >= 30e-6] = 1.0
+    assert model_bench.run_lock_time(again, setup) is not None
+
+
+@pytest.mark.parametrize("flag, ends_s", [
+    ("0 0 1u 0 1.001u 1", 6.6e-6),                  # held: two windows after the flag
+    ("0 0 1u 0 1.001u 1 3u 1 3.001u 0", 10e-6),     # fell: on to the whole run
+    ("0 0 9u 0 9.001u 1", 14.6e-6),                 # late flag: its whole hold past the run
+    ("0 0", 10e-6),                                 # no flag
+    ("0 0 9u 0 9.001u 1 11u 1 11.001u 0", 11e-6),   # fell after the run's length
+])
+def test_lock_hold_stops_in_ngspice(tmp_path, flag, ends_s):
+    setup = deck.Setup(band=8, trim=0, preset_v=0.85, restart_s=20e-9, pfd_release_s=0, preset_release_s=0,
+                       first_reference_s=5e-9, stop_s=10e-6, control=True, stop_at_lock=True, lock_hold_s=5.6e-6)
+    text = ("* lock hold\n"
+            f"vlock lock 0 pwl({flag})\nvctrl vctrl 0 0.85\nrlock lock 0 1k\nrctrl vctrl 0 1k\n"
+            ".control\n"
+            + deck.rail_stops(setup, 1.8)
+            + f"tran 1n {deck.run_length(setup):.6e} 0 10n\n"
+            + deck.lock_hold(setup, 1.8)
+            + "wrdata hold.txt v(lock)\n.endc\n.end\n")
+    (tmp_path / "hold.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-1000:]
+    ended = np.loadtxt(tmp_path / "hold.txt", ndmin=2)[-1, 0]
+    assert ended == pytest.approx(ends_s, abs=5e-9)

@@ -155,6 +155,20 @@ def test_script_takes_the_worse_point(tmp_path, worse):
     assert values[f"tank_{worse}_ghz"] == pytest.approx(worse / 1000, abs=1e-5)
 
 
+@pytest.mark.parametrize("worse", [3200, 3184])
+def test_script_prints_the_signed_departures_of_the_worse_point(tmp_path, worse):
+    other = 3184 if worse == 3200 else 3200
+    write(tmp_path, worse, table(tank_hz=worse * 1e6, skew_deg=(0, -2.5, 1.0, 0.5)))
+    write(tmp_path, other, table(tank_hz=other * 1e6, skew_deg=(0, 0.8, -1.2, 0.3)))
+    code, values, _ = run(tmp_path)
+    assert code == 0
+    assert values["phase_error_deg"] == pytest.approx(2.5, abs=0.01)
+    assert values["departure_ck90_deg"] == pytest.approx(-2.5, abs=0.01)
+    assert values["departure_ck180_deg"] == pytest.approx(1.0, abs=0.01)
+    assert values["departure_ck270_deg"] == pytest.approx(0.5, abs=0.01)
+    assert values[f"departure_ck180_{other}_deg"] == pytest.approx(-1.2, abs=0.01)
+
+
 def test_script_missing_point_fails(tmp_path):
     write(tmp_path, 3200, table())
     code, values, error = run(tmp_path)

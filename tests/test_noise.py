@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import noise, transfer
+from model import fit, noise, transfer
 from model.corner import BenchError, Corner
 
 F = noise.OFFSETS_HZ
@@ -209,3 +209,126 @@ def test_pulse_run_holds_two_whole_cycles_after_the_first(tmp_path):
     text = noise.pulse_deck(corner_in(tmp_path), 0.85, 3)
     # reference and divided edges at 2, 12 and 22 ns; the pulses at 12 and 22 ns are read
     assert 22.5e-9 < tran_stop(text) < 32e-9
+
+
+# supply term
+
+PUSHING_HZ_PER_V = 40e6
+DELAY_S_PER_V = -2e-10
+
+
+def device_spectrum():
+    return noise.to_phases(1e-2 / F ** 2 + 2e-15)
+
+
+def test_buffer_delay_alone_moves_every_edge():
+    density = 1e-6
+    spectrum = noise.supply_spectrum(transfer.PLAN, 0.0, DELAY_S_PER_V, density)
+    expected = abs(DELAY_S_PER_V) * density * np.sqrt(HIGH - LOW)
+    assert noise.jitter_s(F, spectrum, noise.PHASE_HZ) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pushing_alone_is_shaped_as_the_vco_noise():
+    density = 1e-6
+    spectrum = noise.supply_spectrum(transfer.PLAN, PUSHING_HZ_PER_V, 0.0, density)
+    vco = PUSHING_HZ_PER_V ** 2 * density ** 2 / F ** 2 * np.abs(transfer.from_vco(transfer.PLAN, F)) ** 2
+    assert spectrum == pytest.approx(noise.to_phases(vco), rel=1e-9)
+
+
+def test_paths_add_coherently_with_the_worse_sign():
+    density = 1e-6
+
+    def jitter(pushing, delay):
+        return noise.jitter_s(F, noise.supply_spectrum(transfer.PLAN, pushing, delay, density), noise.PHASE_HZ)
+
+    both = jitter(PUSHING_HZ_PER_V, DELAY_S_PER_V)
+    assert both == pytest.approx(jitter(PUSHING_HZ_PER_V, -DELAY_S_PER_V), rel=1e-12)
+    assert both ** 2 > jitter(PUSHING_HZ_PER_V, 0.0) ** 2 + jitter(0.0, DELAY_S_PER_V) ** 2
+
+
+def test_noise_at_the_limit_density_gives_the_jitter_limit():
+    device = device_spectrum()
+    limit = noise.supply_noise_limit(device, transfer.PLAN, PUSHING_HZ_PER_V, DELAY_S_PER_V, 2.5e-12)
+    supply = noise.supply_spectrum(transfer.PLAN, PUSHING_HZ_PER_V, DELAY_S_PER_V, limit)
+    assert noise.jitter_s(F, device + supply, noise.PHASE_HZ) == pytest.approx(2.5e-12, rel=1e-9)
+    own = noise.jitter_s(F, device, noise.PHASE_HZ)
+    alone = noise.supply_noise_limit(device, transfer.PLAN, 0.0, DELAY_S_PER_V, 2.5e-12)
+    assert alone == pytest.approx(np.sqrt(2.5e-12 ** 2 - own ** 2) / abs(DELAY_S_PER_V) / np.sqrt(HIGH - LOW),
+                                  rel=1e-9)
+    assert limit < alone
+
+
+def test_no_supply_sensitivity_has_no_limit():
+    with pytest.raises(ValueError, match="no supply noise density bounds"):
+        noise.supply_noise_limit(device_spectrum(), transfer.PLAN, 0.0, 0.0, 2.5e-12)
+
+
+def test_unmeasured_or_excess_inputs_fail():
+    with pytest.raises(ValueError, match="not a number"):
+        noise.supply_noise_limit(device_spectrum(), transfer.PLAN, float("nan"), DELAY_S_PER_V, 2.5e-12)
+    with pytest.raises(ValueError, match="device noise alone"):
+        noise.supply_noise_limit(device_spectrum(), transfer.PLAN, PUSHING_HZ_PER_V, DELAY_S_PER_V, 1e-15)
+    with pytest.raises(ValueError, match="negative"):
+        noise.supply_spectrum(transfer.PLAN, PUSHING_HZ_PER_V, DELAY_S_PER_V, -1e-6)
+
+
+def test_jitter_limit_from_the_limits_file(tmp_path):
+    assert noise.jitter_limit_s(Path(__file__).resolve().parents[1]) == pytest.approx(2.5e-12)
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "jitter_stretch"\nfigure = "model.jitter_ps"\n'
+                                          'max = 2.0\nstretch = true\n')
+    with pytest.raises(BenchError):
+        noise.jitter_limit_s(tmp_path, "limits.toml")
+
+
+def test_phase_shift_with_the_buffers_supply():
+    vdd, step, at = 1.8, 0.01, 20e-9
+    drive = (1.6, 0.4, 3.2e9)
+    period = 2 / drive[2]
+    t = np.arange(0, at + noise.BUFFER_SETTLE_S + noise.BUFFER_WINDOW_S + 0.1e-9, 1e-12)
+    shifts = np.array([1.0, 1.5, 2.0, 2.5]) * -2e-12
+    waves = {"time": t}
+    for index, name in enumerate(noise.PHASES):
+        late = t > at + 1e-9
+        delay = 100e-12 + np.where(late, shifts[index], 0.0)
+        swing = np.where(late, vdd + step, vdd)
+        waves[name] = swing / 2 * (1 + np.sin(2 * np.pi * (t - delay) / period - index * np.pi / 2))
+    measured = noise.supply_delays(waves, drive, at, step, vdd)
+    assert measured == pytest.approx(shifts / step, rel=1e-3)
+    with pytest.raises(BenchError):
+        noise.supply_delays(waves, drive, at + 1e-9, step, vdd)
+
+
+def test_divider_deck_steps_the_buffers_supply_alone(tmp_path):
+    place = Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, tmp_path)
+    still = noise.divider_deck(place, "divider", (1.8, 0.44, 3.2e9))
+    stepped = noise.divider_deck(place, "divider", (1.8, 0.44, 3.2e9), supply_step=(0.01, 24e-9))
+    for text in (still, stepped):
+        lines = [line.split() for line in text.splitlines()]
+        assert all(fields[6] == "vdd_buf" for fields in lines if fields and fields[-1] == "qbuf")
+        assert next(fields for fields in lines if fields and fields[-1] == "div2")[8] == "vdd"
+    assert "vbuffers vdd_buf 0 1.8\n" in still
+    assert "vbuffers vdd_buf 0 pwl(0 1.8 2.400000e-08 1.8 2.402000e-08 1.810000)" in stepped
+
+
+def test_pushing_from_two_copies(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path)
+    decks = {}
+    step_at, shift_hz = fit.SUPPLY_STEP_AT_S, -1.7e6
+    t = np.arange(0, fit.SUPPLY_STOP_S, 2e-12)
+    carrier = 2 * np.pi * 3.2e9 * t
+    pushed = carrier + 2 * np.pi * shift_hz * np.maximum(t - step_at, 0)
+    waves = {"time": t, "v(tp_a)": np.sin(carrier) / 2, "v(tn_a)": -np.sin(carrier) / 2,
+             "v(tp_b)": np.sin(pushed) / 2, "v(tn_b)": -np.sin(pushed) / 2}
+    monkeypatch.setattr(corner, "run", lambda name, text: decks.setdefault(name, text) and "")
+    monkeypatch.setattr(corner, "waves", lambda name: waves)
+    bands = fit.BandTable.single(8, (3.15e9, 3.2e9, 3.25e9))
+    pushing = fit.measure_pushing(corner, bands)
+    assert pushing == pytest.approx(shift_hz / fit.SUPPLY_STEP_V, rel=1e-3)
+
+    # the second copy's bias block, coil, VCO and divider move with its supply, the first's do not
+    lines = [line.split() for line in decks["vco_pushing"].splitlines()]
+    for suffix, supply in (("_a", "vdd"), ("_b", "vdd_b")):
+        copy = [fields for fields in lines if fields and fields[0].endswith(suffix)
+                and fields[0].startswith(("xbias", "xcoil", "xvco", "xdiv"))]
+        assert len(copy) == 4 and all(fields[-3 if fields[-1] != "coil" else -2] == supply for fields in copy)
+    assert "vdd_b" not in fit.lag_deck(corner, 8, 0.85)

@@ -67,7 +67,8 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | preset buffer settling, 0.55 to 1.15 V and back (ns) | at most 300 | 186, 211 | 192, 244 | 173, 191 | `bias`, schematic |
 
 The model bench's lock runs call the control logic as a Verilator library
-through d_cosim and end 2 us after its lock flag; one lock run at tt repeated on
+through d_cosim and go on for two lock detector windows (5.6 us) after its lock
+flag, or to their whole 42.5 us if the flag falls; one lock run at tt repeated on
 the logic's Icarus image (`make lock-compare`, outside CI) gives the same band,
 trim and lock time (`doc/failures.rst`).
 
