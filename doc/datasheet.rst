@@ -457,7 +457,7 @@ Electrical characteristics
 
 The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, resistors and
 capacitors high) and ff_cold (-40 °C, 1.89 V, resistors and capacitors low).
-The figures come from the whole sign-off run of commit 3afec4f, with every
+The figures come from the whole sign-off run of commit 62c5793, with every
 corner, sample and fault. A figure marked extracted was simulated with the
 drawn divide-by-2 and quadrature buffers extracted (capacitance only) and every
 other block as its schematic, and one marked schematic holds no drawn block.
@@ -530,6 +530,20 @@ Limits marked (project row) are the design's own, beside the specification's.
      - 2.36
      - 2.04
      - ``divider``, 20 samples, extracted
+   * - signed departures of ck90, ck180, ck270, mean less and plus three sigma
+       (deg)
+     - within ±3.0 (project rows)
+     - -2.69 to 2.55, -2.28 to 1.92, -2.75 to 2.39
+     - -2.90 to 2.67, -2.44 to 2.07, -3.04 to 2.75
+     - -2.42 to 2.39, -1.98 to 1.71, -2.48 to 2.13
+     - ``divider``, 20 samples, extracted; ck270 at ss_hot not met
+   * - share of parts with a departure beyond 3.0 deg (%)
+     - at most 0.135 (three sigma, project figure)
+     - 0.22
+     - 0.49
+     -
+     - ``make quadrature-yield``, normal fits over 200 samples, extracted, not
+       met
    * - the same from an ideal tank drive (deg)
      - at most 3.0
      - 1.85
@@ -587,13 +601,46 @@ Limits marked (project row) are the design's own, beside the specification's.
      - 0.56
      - 0.55
      - 0.56
-     - ``model``, noise budget (estimate)
+     - ``model``, noise budget (estimate), device noise only, with supply noise
+       at most the limit below
    * - crossover (MHz), phase margin (deg)
      - reported
      - 0.98, 55.5
      - 1.11, 51.7
      - 0.89, 55.2
      - ``model``, fitted loop values
+   * - phase margin (deg), loop from the margin bench's own measurements
+     - at least 45 (project row)
+     - 54.95
+     - 50.35
+     - 55.49
+     - ``margin``, one band's tuning, the pump's charge slope through the PFD
+       (263.6, 268.6, 281.7 uA) and the filter's elements, schematic with the
+       divide-by-2 extracted
+   * - its crossover (MHz)
+     - reported
+     - 1.067
+     - 1.205
+     - 0.951
+     - ``margin``
+   * - VCO supply pushing at the lock point (MHz/V)
+     - reported
+     - -84.96
+     - -82.18
+     - -78.87
+     - ``model``, VCO with its bias, 20 mV supply step
+   * - phases' delay against the buffers' supply (ps/mV)
+     - reported
+     - -0.190
+     - -0.226
+     - -0.132
+     - ``model``, the phase that moves most, 10 mV step, extracted
+   * - largest flat supply noise, 10 kHz to 50 MHz, for 2.5 ps (nV/rtHz)
+     - reported
+     - 356
+     - 369
+     - 380
+     - ``model``, device noise and the supply term together
    * - frequency error at the end of the settling run (ppm)
      - at most 20
      - 0.155
@@ -717,6 +764,17 @@ Jitter is an estimate. Device noise comes from ``.noise`` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
 shaped by the loop. The reference, PFD, MMD and buffer terms are assumed edge
 jitters, not simulated.
+
+The jitter figure counts device noise only. It holds with flat noise of at most
+356 nV/√Hz from 10 kHz to 50 MHz on the supply shared by the VCO, its bias and
+the phase buffers (``model`` bench, the least of tt, ss_hot and ff_cold, 369 and
+380 at the other two). The supply reaches the phases two ways: through the VCO's
+pushing of -79 to -85 MHz/V, shaped by the loop's high-pass and halved by the
+divide-by-2, and directly through the buffers' delay of -0.13 to -0.23 ps/mV.
+The two are added as amplitudes with the worse sign. At the limit the pushing
+alone gives 2.32 ps and the buffers 0.48 ps at tt (a single-bench run of the
+``model`` bench at tt on the same code), so the VCO's supply is the
+one to keep clean. No typical supply noise is assumed.
 
 Plots
 -----

@@ -16,7 +16,7 @@ and Liao Jiawen, "A new fast-locking fractional-N phase-locked loop using a
 current-steering charge pump", Application of Electronic Technique, 2020, vol.
 46, no. 12, section 1.2.
 
-Our figures come from the whole sign-off run of commit 3afec4f unless a
+Our figures come from the whole sign-off run of commit 62c5793 unless a
 different run is named. Each names its bench and whether the blocks were
 schematic or extracted, as the README's results table does.
 

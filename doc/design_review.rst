@@ -357,11 +357,13 @@ Review of the quadrature landing
        drawing. The same 0.2 ps/mV moves all four edges when the one supply
        moves, which the jitter budget does not count.
      - The run is kept: 1.16 degrees for 10 mV on the drawing of 38d590a, 1.19
-       on that of 4d9bb4c. The
-       edges' and the VCO's supply sensitivities as datasheet rows, with the
-       supply noise that the jitter figure assumes, are open for a later issue.
-     - ``make quadrature-supply``, outside CI. The supply sensitivities: nothing
-       yet.
+       on that of 4d9bb4c. The model bench measures the VCO's supply pushing and
+       the phases' delay against the buffers' supply at its lock point, and
+       prints the largest flat supply noise that keeps the jitter estimate
+       within 2.5 ps, which the datasheet states as the jitter row's condition.
+     - ``make quadrature-supply``, outside CI; ``model`` bench rows
+       ``vco_supply_pushing``, ``phase_supply_delay`` and
+       ``supply_noise_limit`` at every corner.
    * - W
      - The layout plots showed the drawing of 06899df.
      - Both plots are redrawn from the drawing that CI builds.
@@ -372,3 +374,56 @@ Review of the quadrature landing
      - The second point continues the first point's transient with vctrl
        stepped, and stays a case of its own.
      - ``divider`` bench at every corner, sample and crossing.
+   * - Y
+     - A lock run ended 2.05 us after the lock flag, while the lock detector
+       judges a window of about 2.76 us and drops lock only after two bad ones.
+       No record held a window judged after the flag, so a loss of lock and the
+       restart after it could not show.
+     - Every lock run goes on for two whole detector windows (5.6 us) after the
+       flag, past its 42.5 us when the flag is late. A flag that falls in that
+       time sends the run on to its whole length, and the lock time is read
+       from the whole record with the flag high at its end.
+     - ``model`` bench lock runs at every corner; pytest cases for a flag that
+       rises and falls (synthetic records) and for the hold's stops in ngspice.
+   * - Z
+     - No fault in a circuit moved a row that the model computes from block
+       measurements.
+     - A short ``margin`` bench measures one band's tuning at the lock point,
+       the pump's charge a cycle against the ref-to-div lag through the PFD,
+       and the filter's elements, and computes the loop's crossover and phase
+       margin (project row, at least 45 degrees). The fault
+       ``filter_r1_short`` draws R1 a tenth of its length.
+     - ``margin`` bench at every corner, and the fault, which fails the phase
+       margin at every corner.
+   * - AA
+     - The mean plus three sigma of the folded phase error is not its 99.87 %
+       point.
+     - The divider bench prints the three signed departures, and project rows
+       hold each at its mean minus and plus three sigma within 3.0 degrees.
+       ``make quadrature-yield`` estimates the share of parts beyond 3.0 degrees
+       from normal fits of the departures over 200 samples: 0.22 % at tt and
+       0.49 % at ss_hot, over the 0.135 % of three sigma, so the figure stands
+       in ``signoff/pending``, as does ck270's row at ss_hot.
+     - ``divider`` bench at every corner and sample; ``make quadrature-yield``,
+       outside CI; pytest cases for the estimate.
+   * - AB
+     - CI's 20 draws read the phase sigma narrow (0.39 to 0.41 degree against
+       0.56 to 0.58 over 200).
+     - The seeds stay. The 200-sample figure is the record, and README and
+       ``doc/quadrature.rst`` say that the 20 draws read narrow.
+     - ``make quadrature-yield``, outside CI.
+   * - AC
+     - The crossings held nominal devices only.
+     - CI's 20 samples run at both crossings at 1.71 V in ``make
+       quadrature-yield``. At the slow-cold crossing one sample reads 3.014
+       degrees and the fitted share beyond 3.0 degrees is 11.3 %, which stands
+       in ``signoff/pending``. The fast-hot crossing passes.
+     - ``make quadrature-yield``, outside CI.
+   * - AD
+     - A budget in CPU-minutes moves with the machine.
+     - A run's CPU is divided by the scale factor of the five block benches
+       that a change leaves alone (``vco``, ``counter``, ``mmd``, ``pump``,
+       ``quad``) against README's cost table, and every closing note gives the
+       CPU, the factor and the wall time.
+     - README's cost section; ``ci_cpu`` in ``signoff/pending`` while a run
+       stays over 250.

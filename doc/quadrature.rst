@@ -56,7 +56,7 @@ When the check's 1.15 V probe went on from the 0.55 V probe, it read the tank
 0.2 ns after the step, with the varactor gates still moving. Starting it afresh
 adds 1 ns of simulation to each check. We ran the nominal bench at tt, ss_hot,
 ff_cold and the four crossings before and after the change (single-bench runs
-with ``--samples 0`` on the working tree of 2026-12-23, two at a time). The
+with ``--samples 0`` on commit 62c5793, two at a time). The
 settled probe reads the 1.15 V tap 0.05 to 0.31 % faster, which leaves every
 check's decision and every band code as it was. The first tune step moves with
 the slope between the taps, so a tune probe came or went in four of the seven
@@ -503,7 +503,7 @@ outside the script, puts the share between 0.09 and 0.41 % at tt, between
 0.25 and 0.78 % at ss_hot and between 7 and 17 % at the cold crossing (5th to
 95th percentile).
 
-.. list-table:: Departures and the share beyond 3.0 degrees, ``divider`` bench, drawn blocks extracted (``make quadrature-yield`` on the working tree of 2026-12-23)
+.. list-table:: Departures and the share beyond 3.0 degrees, ``divider`` bench, drawn blocks extracted (``make quadrature-yield`` on commit 62c5793)
    :header-rows: 1
 
    * - corner

@@ -22,9 +22,9 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 3afec4f on a clean clone
+The figures come from the whole `.ci/run` of commit 62c5793 on a clean clone
 with an empty HOME: both configurations with every corner, sample and fault,
-51.4 minutes on 8 cores and 317.8 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
+53.1 minutes on 8 cores and 338.9 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -42,6 +42,8 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | quadrature phase error (deg) | at most 3.0 | 1.80 | 1.76 | 1.78 | `divider`, tank at 3.2 and 3.184 GHz, 20 samples, extracted |
 | its mean and sigma over the 20 samples (deg) | sigma reported | 1.02, 0.39 | 1.13, 0.41 | 0.90, 0.38 | `divider`; over 200 samples 1.07, 0.56 at tt and 1.17, 0.58 at ss_hot (`make quadrature-yield`) |
 | its mean plus three sigma (deg) | at most 3.0 (project row) | 2.19 | 2.36 | 2.04 | `divider`; over 200 samples 2.75 at tt and 2.90 at ss_hot |
+| signed departures of ck90, ck180, ck270, mean less and plus three sigma (deg) | within ±3.0 (project rows) | -2.69 to 2.55, -2.28 to 1.92, -2.75 to 2.39 | -2.90 to 2.67, -2.44 to 2.07, -3.04 to 2.75 | -2.42 to 2.39, -1.98 to 1.71, -2.48 to 2.13 | `divider`, 20 samples (they read narrow, below), ck270 at ss_hot not met |
+| share of parts with a departure beyond 3.0 deg (%) | at most 0.135 (three sigma) | 0.22 | 0.49 | | `make quadrature-yield`, normal fits of the departures over 200 samples, commit 62c5793, not met |
 | the same from an ideal tank drive (deg) | at most 3.0 | 1.85 | 2.10 | 1.55 | `quad` (quadrature configuration), 20 samples, extracted |
 | duty-cycle error (%) | at most 2.0 | 0.68 | 0.99 | 0.50 | `divider`, 20 samples, extracted |
 | four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.43 | | | `divider`, extracted, not met (below) |
@@ -50,6 +52,10 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
 | integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.55 | 0.56 | `model`, noise budget (estimate) |
 | crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.7 | 0.89, 55.2 | `model`, fitted loop values |
+| phase margin (deg) | at least 45 (project row) | 54.95 | 50.35 | 55.49 | `margin`, from its own band tuning, pump charge slope through the PFD and filter elements |
+| its crossover (MHz) | reported | 1.067 | 1.205 | 0.951 | `margin` |
+| VCO supply pushing (MHz/V), phases' delay against the buffers' supply (ps/mV) | reported | -84.96, -0.190 | -82.18, -0.226 | -78.87, -0.132 | `model`, at its lock point |
+| largest flat supply noise, 10 kHz to 50 MHz, for 2.5 ps of jitter (nV/rtHz) | reported | 356 | 369 | 380 | `model`, the jitter row's condition on the supply |
 | frequency error at the end of the settling run (ppm) | at most 20 | 0.155 | 0.051 | 0.036 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
 | static phase error after trim (ps) | stretch 15 | 5.42 | 6.27 | 3.90 | `loop`, settling run, last microsecond |
 | ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
@@ -96,6 +102,18 @@ current met the budget, but over 200 samples their phase error's mean plus
 three sigma read 3.05 and 3.17 degrees against 3.0. `doc/quadrature.rst` gives where the power and the sigma go, the designs
 that were tried, and the 200-sample run of `make quadrature-yield`.
 
+CI's 20 fixed-seed samples read the phase spread narrow for this drawing: sigma
+0.39 to 0.41 degree against 0.56 to 0.58 over 200 samples, so the CI rows show
+more margin than the part has. The figure of record is the share of parts with
+any signed departure beyond 3.0 degrees, from normal fits of the three
+departures combined through their correlations over 200 samples (`make
+quadrature-yield` on commit 62c5793): 0.22 % at tt and 0.49 % at ss_hot against
+the 0.135 % of three sigma, with 3 and 5 samples over 2.5 degrees and none over
+3.0. The same run puts CI's 20 samples at both crossings at 1.71 V. At the
+slow-cold crossing one sample reads 3.014 degrees and the fitted share is
+11.3 %, while the fast-hot crossing passes (0.007 %). All three stand in
+`signoff/pending`.
+
 The model's agreement with the transistors is not met. With the drawn blocks the
 lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running VCO
 read 310 to 1560 ppm below the model's tuning curve fitted at a 4 ps step, and the
@@ -111,6 +129,10 @@ oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
 shaped by the loop. The reference, PFD, MMD and buffer terms are assumed edge
 jitters, not simulated. Bias flicker reaching the VCO's tail is the largest
 term (0.46 ps of the 0.56 ps at tt).
+The jitter figure counts device noise only, and holds with flat supply noise of
+at most 356 nV/√Hz from 10 kHz to 50 MHz (`model`, the least of the three
+corners). The VCO's supply pushing of -79 to -85 MHz/V carries most of that
+term, and the buffers' -0.13 to -0.23 ps/mV the rest.
 
 The ten cycles with every block on transistors cost about 3500 to 4400 s of CPU
 for each simulated microsecond, so the loop is proven by the two runs: a
@@ -134,49 +156,55 @@ below. A run's scale factor is their CPU in that run over 52.5, and its CPU
 divided by the factor should stay within 250 CPU-minutes (`signoff/pending`
 while it does not).
 
-The whole `.ci/run` of commit 3afec4f on a clean clone, with an empty HOME and
-nothing else running on 8 cores, took 51.4 minutes and 317.8 CPU-minutes (user
-18,757 s and system 313 s of `/usr/bin/time -v`). Its five block benches took
-55.47 CPU-minutes, a factor of 1.057, so 300.8 CPU-minutes on the reference
-machine. The whole run of commit 09e8285, with the same figures, took 31.3
-minutes and 200.6 CPU-minutes on another machine with a factor of 0.752, so
-266.6. The two machines do not scale alike under a full load: from the one to
-the other the block benches took 1.40 times the CPU, the divider bench 1.92
-times and the flow 1.25 times. The phases are signoff's own wall-clock times;
-the rest of the run installs, builds the layouts and the co-simulation image,
-and runs pytest and the logic testbenches.
+The whole `.ci/run` of commit 62c5793 on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 53.1 minutes and 338.9 CPU-minutes (user
+20,026 s and system 308 s of `/usr/bin/time -v`). Its five block benches took
+53.71 CPU-minutes, a factor of 1.023, so 331.3 CPU-minutes on the reference
+machine. On the same machine three hours earlier the whole run of commit
+3afec4f, before the margin bench, its fault, the longer lock runs and the supply
+runs, took 51.4 minutes and 317.8 CPU-minutes with a factor of 1.057, so 300.8;
+the whole run of commit 09e8285, with the same figures, took 31.3 minutes and
+200.6 CPU-minutes on another machine with a factor of 0.752, so 266.6. The
+benches do not scale alike under a full load: the loop bench, unchanged between
+3afec4f and 62c5793, took 71.6 and 83.1 CPU-minutes in the two runs, and from the
+first machine to the second the block benches took 1.40 times the CPU and the
+divider bench 1.92 times. The phases are signoff's own wall-clock times; the
+rest of the run installs, builds the layouts and the co-simulation image, and
+runs pytest and the logic testbenches.
 
-| configuration, phase | what runs | wall time (s), 3afec4f |
+| configuration, phase | what runs | wall time (s), 62c5793 |
 |---|---|---|
-| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 89 |
-| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 14 |
-| sscg: spec | every bench at every corner, sample and crossing | 2487 |
-| sscg: faults | three faults, each rerunning its row at every corner | 354 |
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 84 |
+| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 11 |
+| sscg: spec | every bench at every corner, sample and crossing | 2586 |
+| sscg: faults | four faults, each rerunning its row at every corner | 388 |
 
-The flow bench runs on one thread, and in that run it started 17 minutes into
-the spec phase and ended last, 24 minutes later, so it set the phase's length.
+The flow bench runs on one thread, and it starts about 17 minutes into the spec
+phase and ends last, so it sets the phase's length.
 
 Each bench's CPU comes from its own prints: `cpu_s` of every block bench run,
-and the `cpu` lines of the loop, model, spur, power and flow benches (their
-ngspice, Verilator, OpenVAF, Yosys and OpenROAD children).
+and the `cpu` lines of the loop, model, spur, power, margin and flow benches
+(their ngspice, Verilator, OpenVAF, Yosys and OpenROAD children).
 
-| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 3afec4f |
+| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 62c5793 |
 |---|---|---|---|
-| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 71.6 (23.3, 22.3, 26.0) |
-| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 61.1 (19.3, 18.7, 23.1) |
-| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 83.3 (65 runs, 77 s a run) |
-| `flow` | no corners (its own slow and fast corners) | | 17.0 |
-| `spur` | tt, ss_hot, ff_cold | | 7.3 |
-| `power` | tt | | 4.7 |
-| `vco` | three corners, four crossings | 21.4 | 24.3 |
-| `counter` | three corners | 10.9 | 10.2 |
-| `quad` (quadrature) | 20 samples at three corners | 9.3 | 10.5 |
-| `mmd` | three corners, four crossings | 6.9 | 7.0 |
-| `pump` | three corners, four crossings | 4.0 | 3.6 |
-| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.3 |
-| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 8.4 |
-| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.6 |
-| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.9 |
+| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 83.1 (27.5, 25.7, 29.8) |
+| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 68.5 (21.6, 21.4, 25.5) |
+| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 79.4 (65 runs, 73 s a run) |
+| `flow` | no corners (its own slow and fast corners) | | 17.8 |
+| `spur` | tt, ss_hot, ff_cold | | 7.4 |
+| `power` | tt | | 5.5 |
+| `margin` | tt, ss_hot, ff_cold | | 2.9 |
+| `vco` | three corners, four crossings | 21.4 | 22.7 |
+| `counter` | three corners | 10.9 | 9.8 |
+| `quad` (quadrature) | 20 samples at three corners | 9.3 | 9.8 |
+| `mmd` | three corners, four crossings | 6.9 | 7.5 |
+| `pump` | three corners, four crossings | 4.0 | 3.9 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.4 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 9.2 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.7 |
+| fault `filter_r1_short` | `margin` at three corners | | 2.9 |
+| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 |
 
 `make` on a fresh clone with an empty HOME, after that run, ran the loop bench
 at tt in 7.9 minutes of wall time and 19.2 CPU-minutes (5.8 and 13.7 after the
