@@ -93,10 +93,18 @@ def whole_lines():
             setattr(sys, name, WholeLines(stream))
 
 
-def run_bench(argv, name, module, body, report):
+def report_parts(corner, names):
+    """Each named part's CPU, and the whole bench's, as printed figures."""
+    for name in names:
+        if name in corner.parts:
+            print(f"cpu_{name}_s = {corner.parts[name]:.1f}")
+    print(f"cpu_s = {sum(corner.parts.values()):.1f}")
+
+
+def run_bench(argv, name, module, body, report, workers=None):
     """A command bench's main: its usage check, `body` on the corner that signoff names in the
-    environment, and `report` of its CPU even when the run fails. 0 when the run ends, 1 on a
-    failure, 2 on a wrong call."""
+    environment, with at most `workers` ngspice runs at once when given, and `report` of its
+    CPU even when the run fails. 0 when the run ends, 1 on a failure, 2 on a wrong call."""
     if len(argv) != 2 or argv[1] != name:
         print(f"usage: python3 -m {module} {name}", file=sys.stderr)
         return 2
@@ -105,6 +113,8 @@ def run_bench(argv, name, module, body, report):
     corner = None
     try:
         corner = Corner.from_environment()
+        if workers is not None:
+            corner.slots = threading.Semaphore(workers)
         body(corner)
     except (BenchError, ValueError, OSError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)

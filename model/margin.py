@@ -2,17 +2,18 @@
 
 import math
 import sys
-import threading
 
 import numpy as np
 
 from model import transfer
 from model.blocks import Tuning, pump_trim, search_band, vco_frequencies
-from model.corner import LOOP_RATIO, PRESET_V, REFERENCE_HZ, VCO_TARGET_HZ, in_parallel, run_bench
+from model.corner import LOOP_RATIO, PRESET_V, REFERENCE_HZ, VCO_TARGET_HZ, in_parallel, report_parts, run_bench
 from model.fit import measure_filter
 from model.spur import charge_run
 
 WORKERS = 2
+# parts whose CPU the bench prints
+PARTS = ("vco", "filter", "charge")
 
 # The calibration counts the VCO at 0.55 and 1.15 V, and the band search has already read the
 # preset, so the band's quadratic goes through those three points alone.
@@ -120,20 +121,9 @@ def bench(corner):
     print(f"phase_margin_deg = {margin:.2f}")
 
 
-def run(corner):
-    corner.slots = threading.Semaphore(WORKERS)
-    bench(corner)
-
-
-def report(corner):
-    for name in ("vco", "filter", "charge"):
-        if name in corner.parts:
-            print(f"cpu_{name}_s = {corner.parts[name]:.1f}")
-    print(f"cpu_s = {sum(corner.parts.values()):.1f}")
-
-
 def main(argv):
-    return run_bench(argv, "margin", "model.margin", run, report)
+    return run_bench(argv, "margin", "model.margin", bench, lambda corner: report_parts(corner, PARTS),
+                     workers=WORKERS)
 
 
 if __name__ == "__main__":

@@ -3,16 +3,17 @@
 import itertools
 import math
 import sys
-import threading
 
 import numpy as np
 
 from model.blocks import pump_trim, tune
 from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, column,
-                          in_parallel, run_bench, trim_sources)
+                          in_parallel, report_parts, run_bench, trim_sources)
 
 TRIMS = (0, 15)
 WORKERS = 2
+# parts whose CPU the bench prints
+PARTS = ("vco", "static", "ripple")
 PERIOD_S = 1 / REFERENCE_HZ
 FIRST_EDGE_S = 5e-9
 EDGE_S = 40e-12
@@ -334,20 +335,9 @@ def bench(corner):
     print(f"ref_spur_phases_dbc = {worst - PHASES_DB:.2f}")
 
 
-def run(corner):
-    corner.slots = threading.Semaphore(WORKERS)
-    bench(corner)
-
-
-def report(corner):
-    for name in ("vco", "static", "ripple"):
-        if name in corner.parts:
-            print(f"cpu_{name}_s = {corner.parts[name]:.1f}")
-    print(f"cpu_s = {sum(corner.parts.values()):.1f}")
-
-
 def main(argv):
-    return run_bench(argv, "spur", "model.spur", run, report)
+    return run_bench(argv, "spur", "model.spur", bench, lambda corner: report_parts(corner, PARTS),
+                     workers=WORKERS)
 
 
 if __name__ == "__main__":
