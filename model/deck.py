@@ -14,8 +14,13 @@ DIVIDER_DELAY_S = 30e-12
 BRIDGE_DELAY_S = 1e-12
 PUMP_EDGE_S = 20e-12
 
-# the adc bridge finds the VCO's crossings on time points, so its edges move by up to one step
+# The adc bridge finds the VCO's crossings on time points. The oscillator bounds each step so
+# that a point lands 0.25 ps past every crossing (model/vco.va), where a fixed 10 ps step put
+# the edges up to 10 ps late. The long lock and spread runs, read every SAMPLE_S, take steps up
+# to just past the half period of 3.2 GHz; the short runs that are compared with the
+# transistors' keep every point, and their vctrl between the pump's pulses, at 10 ps.
 MAX_STEP_S = 10e-12
+SAMPLED_MAX_STEP_S = 160e-12
 SAMPLE_S = 1e-9
 PLACE_ATTEMPTS = 6
 PLACE_TOLERANCE_S = 1e-12
@@ -294,7 +299,7 @@ def deck(corner, blocks, setup, label, sampled=True):
             "pre_osdi vco_model.osdi\n"
             f"save x y vctrl vcp diva ref lock calfail{' bandcode trimcode' if setup.control else ''}\n"
             + rail_stops(setup, vdd)
-            + f"tran {SAMPLE_S} {run_length(setup):.6e} 0 {MAX_STEP_S}\n"
+            + f"tran {SAMPLE_S} {run_length(setup):.6e} 0 {SAMPLED_MAX_STEP_S if sampled else MAX_STEP_S}\n"
             + lock_hold(setup, vdd)
             + f"wrdata {label}.txt v(x) v(y) v(vctrl) v(vcp){saved}\n"
             ".endc\n.end\n")
@@ -466,9 +471,9 @@ def fixed_band_run(corner, blocks, band, trim, preset_v, reset_release_s, lag_s,
     edge), and runs to stop_s.
 
     The divided edges land on time points, and the reference edge moves those points, so the
-    simulated lag can miss lag_s by up to MAX_STEP_S. Short runs up to the first divided edge
-    move the reference edge by the miss until the lag is within PLACE_TOLERANCE_S, and the
-    whole run takes the best place found.
+    simulated lag can miss lag_s by a little. Short runs up to the first divided edge move the
+    reference edge by the miss until the lag is within PLACE_TOLERANCE_S, and the whole run
+    takes the best place found.
 
     blocks comes from model.fit.measure_blocks at the same corner, and build(corner) must have
     run in the corner's folder.

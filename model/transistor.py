@@ -19,6 +19,9 @@ from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLA
 
 SETTLE_CLOSE_S = 300e-9
 SETTLE_STOP_S = 5.3e-6
+# The oscillator bounds the steps through its edges, and trap adds it no frequency error, so
+# the steps elsewhere follow the pump and filter alone.
+SETTLE_MAX_STEP_S = 1e-9
 
 
 def settling_deck(corner, tuning, close_s, stop_s):
@@ -30,7 +33,7 @@ def settling_deck(corner, tuning, close_s, stop_s):
     phase = -2 * np.pi * f_preset * (first_reference + PLANTED_LAG_S)
     return (corner.preamble("settling run, behavioural VCO and dividers")
             + "* The divided edge moves a few fC, under the default chgtol of 10 fC, so the step control\n"
-            "* would ignore it and the PFD would see it on the 50 ps grid, several ps off.\n"
+            "* would ignore it; the oscillator bounds the steps across its edges as well.\n"
             ".option chgtol=1e-16\n"
             "* KLU takes about an eighth off this run (same vctrl to 15 uV at its end at tt)\n"
             ".option klu\n"
@@ -50,22 +53,28 @@ def settling_deck(corner, tuning, close_s, stop_s):
             f"cvcoinput vctrl 0 {VCO_INPUT_F}\n"
             "* the VCO cell's own vctrl decoupling\n"
             "xvcodecoupling vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35\n"
-            "* oscillator at the divided frequency, quadrature pair with amplitude control\n"
-            f".func vclamp(v) = min(max(v, 0.3), 1.45)\n"
-            f".func fdiv(v) = ({a:.9e}*vclamp(v)*vclamp(v) + {b:.9e}*vclamp(v) + {c:.9e})/{LOOP_RATIO}\n"
-            "bphasex 0 ox i = -2*pi*fdiv(v(vctrl))*v(oy) + 2e7*(1 - v(ox)*v(ox) - v(oy)*v(oy))*v(ox)\n"
-            "bphasey 0 oy i = 2*pi*fdiv(v(vctrl))*v(ox) + 2e7*(1 - v(ox)*v(ox) - v(oy)*v(oy))*v(oy)\n"
-            "cphasex ox 0 1\ncphasey oy 0 1\n"
-            f"bdivider divsource 0 v = {vdd / 2}*(1 + tanh(v(oy)/0.01))\n"
+            "* oscillator at the divided frequency (model/divided_vco.va)\n"
+            f"nvco vctrl ox oy divsource divider\n"
+            f".model divider divided_vco a={a:.9e} b={b:.9e} c={c:.9e} ratio={LOOP_RATIO} "
+            f"fcarrier={f_preset:.9e} phase={phase:.9f} level={vdd}\n"
+            "rox ox 0 1g\nroy oy 0 1g\n"
             "rdivider divsource div 100\n"
-            f".ic v(ox)={np.cos(phase):.9f} v(oy)={np.sin(phase):.9f} v(vcp)={PRESET_V} v(vzero)={PRESET_V} v(vctrl)={PRESET_V}\n"
+            f".ic v(ox)=1 v(oy)=0 v(vcp)={PRESET_V} v(vzero)={PRESET_V} v(vctrl)={PRESET_V}\n"
             ".control\n"
-            f"tran 50p {stop_s} 0 50p\n"
+            "pre_osdi divided_vco.osdi\n"
+            f"tran 50p {stop_s} 0 {SETTLE_MAX_STEP_S:.0e}\n"
             "wrdata settle.txt v(ref) v(div) v(vctrl) v(vcp)\n"
             ".endc\n.end\n")
 
 
 def settling_run(corner, tuning, close_s=SETTLE_CLOSE_S, stop_s=SETTLE_STOP_S, window_s=1e-6):
+    osdi = corner.folder / "divided_vco.osdi"
+    osdi.unlink(missing_ok=True)
+    log = corner.folder / "settle_build.log"
+    code = corner.execute("settle_build", ["openvaf", str(corner.root / "model/divided_vco.va"), "-o", str(osdi)],
+                          log, corner.folder)
+    if code != 0 or not osdi.is_file() or osdi.stat().st_size == 0:
+        raise BenchError(f"openvaf built no {osdi} (exit {code}); see {log}")
     corner.run("settle", settling_deck(corner, tuning, close_s, stop_s))
     waves = corner.waves("settle.txt")
     t = waves["time"]

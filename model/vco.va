@@ -22,6 +22,10 @@ module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, 
   parameter real vlow = 0.3;
   parameter real vhigh = 1.45;
   parameter real rate = 2e8;
+  // time steps: the next point lands `past` after the output's next zero crossing, and the
+  // rotation of x and y turns at most `turn` radians a step
+  parameter real past = 0.25e-12 from (0:inf);
+  parameter real turn = 0.02 from (0:inf);
   parameter real lag_share = 0 from [0:1];
   parameter real lag_tau = 1e-9 from (0:inf);
   parameter real f055_0 = 3.2e9;
@@ -76,7 +80,7 @@ module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, 
   parameter real f085_16 = 3.2e9;
   parameter real f115_16 = 3.2e9;
 
-  real v, code, weight, f, w, r2, carrier;
+  real v, code, weight, f, w, r2, carrier, total, ahead, step;
   real l055, l085, l115;
 
   analog begin
@@ -149,5 +153,15 @@ module vco_model(vctrl, band0, band1, band2, band3, band4, band5, band6, band7, 
     I(x) <+ 1e-3 * (ddt(V(x)) * 1e-9 + w * 1e-9 * V(y) - rate * 1e-9 * (1 - r2) * V(x));
     I(y) <+ 1e-3 * (ddt(V(y)) * 1e-9 - w * 1e-9 * V(x) - rate * 1e-9 * (1 - r2) * V(y));
     V(out) <+ V(y) * cos(carrier) + V(x) * sin(carrier);
+
+    // out is the sine of the carrier's phase plus the angle of (x, y), so it crosses zero where
+    // that total reaches a multiple of pi. The digital side reads out on time points, so the
+    // step ends just past each crossing, and the rotation sets a bound of its own.
+    total = carrier + atan2(V(y), V(x));
+    ahead = `M_PI * (floor(total / `M_PI) + 1) - total;
+    step = ahead / (`M_TWO_PI * max(f, 0.5 * fcarrier)) + past;
+    if (abs(w) * step > turn)
+      step = turn / abs(w);
+    $bound_step(step);
   end
 endmodule

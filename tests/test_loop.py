@@ -146,7 +146,57 @@ def test_settling_deck_resolves_the_divided_edge(tmp_path):
     deck = transistor.settling_deck(place, tuning_line(gain=113e6), 300e-9, 5.3e-6)
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     assert ".option chgtol=1e-16" in options
-    assert "tran 50p 5.3e-06 0 50p" in deck
+    assert "pre_osdi divided_vco.osdi" in deck
+    assert "tran 50p 5.3e-06 0 1e-09" in deck
+
+
+OSCILLATOR_DECK = """* divided oscillator alone
+vcontrol vctrl 0 0.85
+nvco vctrl ox oy div divider
+.model divider divided_vco a=0 b=0 c={c} ratio=32 fcarrier=100e6 phase={phase} level=1.8
+rox ox 0 1g
+roy oy 0 1g
+rload div 0 1meg
+.ic v(ox)=1 v(oy)=0
+.control
+pre_osdi divided_vco.osdi
+tran 50p 1.0e-6 0 1n
+wrdata out.txt v(div)
+.endc
+.end
+"""
+
+
+def divided_oscillator(tmp_path, c, phase):
+    import subprocess
+    from pathlib import Path
+    source = Path(__file__).resolve().parents[1] / "model" / "divided_vco.va"
+    built = subprocess.run(["openvaf", str(source), "-o", str(tmp_path / "divided_vco.osdi")],
+                           capture_output=True, text=True, timeout=60)
+    assert built.returncode == 0, built.stdout + built.stderr
+    (tmp_path / "osc.sp").write_text(OSCILLATOR_DECK.format(c=c, phase=phase))
+    done = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(tmp_path / "out.txt", skiprows=1)
+    return data[:, 0], data[:, 1]
+
+
+def test_divided_oscillator_keeps_its_frequency_with_long_steps(tmp_path):
+    # 100 ppm above the carrier: the old quadrature pair at 50 ps ran 82 ppm slow
+    t, level = divided_oscillator(tmp_path, 3.2e9 * (1 + 100e-6), 0.0)
+    rises = transistor.measure.crossings(t, level, 0.9, "rise")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    assert abs(frequency / (100e6 * (1 + 100e-6)) - 1) < 0.05e-6
+    # fine steps only across the edges: 11418 points here, against 20000 on a 50 ps grid
+    assert t.size < 12000
+
+
+def test_divided_oscillator_puts_its_edges_on_time(tmp_path):
+    # a quarter turn ahead: the first rising edge falls three quarters of a period in
+    t, level = divided_oscillator(tmp_path, 3.2e9, np.pi / 2)
+    rises = transistor.measure.crossings(t, level, 0.9, "rise")
+    expected = 7.5e-9 + 10e-9 * np.arange(rises.size)
+    assert np.max(np.abs(rises - expected)) < 0.1e-12
 
 
 # Whole-loop deck
