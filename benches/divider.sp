@@ -10,6 +10,10 @@ vbuf vdd_buf 0 {vdd}
 
 * bias, enabled, preset tap 0, 1 or 2 for 0.55, 0.85 or 1.15 V
 xbias vdd ibias_vco ibias_cml ibias_cp vpre select1 select0 vdd 0 bias
+* The preset ladder's foot sits within a millivolt of ground behind its on switch. Without this
+* the operating points at ff_cold failed gmin and source stepping in some samples and ended in
+* ngspice's transient fallback, ten times a run at 9 s each; the phases print the same with it.
+.nodeset v(xbias.lad0)=0
 vselect1 select1 0 {tap == 2 ? vdd : 0}
 vselect0 select0 0 {tap == 1 ? vdd : 0}
 xpump_diode ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

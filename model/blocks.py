@@ -6,7 +6,7 @@ import numpy as np
 
 from model import measure
 from model.corner import (BAND_BITS, PRESET_V, TRIM_REFERENCE_HZ_PER_V, VCO_STEP_S, VCTRL_FIT_POINTS, BenchError,
-                          band_ports, band_sources, column, tank_route)
+                          band_ports, band_sources, bias_foot, switch_nodesets, column, tank_route)
 
 
 # VCO at the corner
@@ -18,13 +18,15 @@ def vco_deck(corner, code, voltages, stop_s=16e-9):
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "* pump bias input as the load of ibias_cp\n"
+            + bias_foot()
+            + "* pump bias input as the load of ibias_cp\n"
             "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "xcoil tp tn vdd coil\n"
             f"xvco tp tn vctrl {band_ports()} ibias_vco vdd 0 vco\n"
             "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + tank_route()
             + band_sources(code, vdd)
+            + switch_nodesets(code, vdd)
             + "vcontrol vctrl 0 0.85\n"
             "ikick tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
             ".option klu\n"

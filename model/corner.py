@@ -215,10 +215,31 @@ class Corner:
         return measure.read_wrdata(path)
 
 
+# At ff_cold (-40 C) the operating point of a deck that holds the bias block failed gmin and source
+# stepping and ended in ngspice's transient fallback, about 9 s of CPU each time: 54 times in the
+# model bench at that corner in the whole run of c6f5aeb, and 10 times in some divider runs. The
+# preset ladder's foot sits within a millivolt of ground behind its on switch, and putting it
+# there lets gmin stepping finish; the divider's runs then print the same phases to 0.0001 deg.
+def bias_foot(instance="xbias"):
+    return f".nodeset v({instance}.lad0)=0\n"
+
+
 def band_sources(code, vdd):
     if not 0 <= code <= BAND_BITS:
         raise ValueError(f"band code {code} is outside 0 to {BAND_BITS}")
     return "".join(f"vband{bit} band{bit} 0 {vdd if bit < code else 0}\n" for bit in range(BAND_BITS))
+
+
+def switch_nodesets(code, vdd, instance="xvco"):
+    """Where the ends of each band element's switch sit in the operating point, as the divider
+    bench puts them: 0.05 of vdd behind a closed switch and 0.65 behind an open one. Without them
+    the operating points at ff_cold ended in ngspice's transient fallback (three times a band in
+    the model bench's band table)."""
+    lines = []
+    for bit in range(BAND_BITS):
+        level = (0.05 if bit < code else 0.65) * vdd
+        lines.append(f".nodeset v({instance}.xb{bit}.sp)={level:.4f} v({instance}.xb{bit}.sn)={level:.4f}\n")
+    return "".join(lines)
 
 
 # The route from the VCO's tank to the divide-by-2's pins lies between two cells, so no

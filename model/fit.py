@@ -9,7 +9,7 @@ import numpy as np
 from model import measure
 from model.blocks import vco_deck
 from model.corner import (BAND_BITS, PRESET_V, VCO_INPUT_F, VCO_STEP_S, VCO_TARGET_HZ, BenchError, band_ports,
-                          band_sources, column, tank_route, trim_sources)
+                          band_sources, bias_foot, switch_nodesets, column, tank_route, trim_sources)
 
 BAND_VOLTAGES = (0.55, 0.85, 1.15)
 PUMP_VOLTAGES = (0.55, 0.85, 1.15)
@@ -174,7 +174,8 @@ def pump_deck(corner, trims=TRIM_CODES):
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "* VCO tail diode and CML gate load on the other bias outputs\n"
+            + bias_foot()
+            + "* VCO tail diode and CML gate load on the other bias outputs\n"
             "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "ccml ibias_cml 0 2p\n"
             + trim_sources(0, vdd)
@@ -402,7 +403,8 @@ def vco_copy(name, vctrl_v, step_at_s, vctrl_step_v=0.0, supply="vdd"):
     return (f"* copy {name}\n"
             f"xbias_{name} en ibias_vco_{name} ibias_cml_{name} ibias_cp_{name} vpre_{name} "
             f"sel1 sel0 {supply} 0 bias\n"
-            f"xcpload_{name} ibias_cp_{name} ibias_cp_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
+            + bias_foot(f"xbias_{name}")
+            + f"xcpload_{name} ibias_cp_{name} ibias_cp_{name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
             "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"xcoil_{name} tp_{name} tn_{name} {supply} coil\n"
             f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} {supply} 0 vco\n"
@@ -425,6 +427,7 @@ def lag_deck(corner, code, vctrl_v):
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             + band_sources(code, vdd)
+            + switch_nodesets(code, vdd, "xvco_a") + switch_nodesets(code, vdd, "xvco_b")
             + vco_copy("a", vctrl_v, LAG_STEP_AT_S)
             + vco_copy("b", vctrl_v, LAG_STEP_AT_S, LAG_STEP_V)
             + ".option klu\n"
@@ -443,6 +446,7 @@ def pushing_deck(corner, code, vctrl_v):
             f"vsupplyb vdd_b 0 pwl(0 {vdd} {SUPPLY_STEP_AT_S:.6e} {vdd} {SUPPLY_STEP_AT_S + 20e-12:.6e} "
             f"{vdd + SUPPLY_STEP_V:.6f})\n"
             + band_sources(code, vdd)
+            + switch_nodesets(code, vdd, "xvco_a") + switch_nodesets(code, vdd, "xvco_b")
             + vco_copy("a", vctrl_v, SUPPLY_STEP_AT_S)
             + vco_copy("b", vctrl_v, SUPPLY_STEP_AT_S, supply="vdd_b")
             + ".option klu\n"

@@ -9,8 +9,8 @@ import numpy as np
 
 from model import measure, transfer
 from model.blocks import pump_trim, tune
-from model.corner import (VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, column, in_parallel,
-                          tank_route)
+from model.corner import (VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, bias_foot, switch_nodesets, column,
+                          in_parallel, tank_route)
 
 BAND_HZ = (10e3, 50e6)
 PHASE_HZ = VCO_TARGET_HZ / 2
@@ -204,6 +204,7 @@ def _vco_deck(corner, title, vctrl, band, kicks=""):
             + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + tank_route()
             + band_sources(band, vdd)
+            + switch_nodesets(band, vdd)
             + f"vcontrol vctrl 0 {vctrl:.4f}\n"
             "istart tp 0 pulse(0 2m 10p 10p 10p 100p 1)\n"
             + kicks)
@@ -538,11 +539,13 @@ def operating_point_deck(corner, vctrl, band):
     return (corner.preamble("VCO bias, varactor gates and vctrl pin at rest")
             + f"venable en 0 {vdd}\nvsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            + bias_foot()
+            + "xcpload ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "xcmlload ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             "xcoil tp tn vdd coil\n"
             f"xvco tp tn vpin {band_ports()} ibias_vco vdd 0 vco\n"
             + band_sources(band, vdd)
+            + switch_nodesets(band, vdd)
             + f"vcontrol vctrl 0 {vctrl:.4f}\nvsense vctrl vpin 0\nhpin pin 0 vsense 1\n"
             "* mean of the four varactor gates, a probe only\n"
             "bgates gates 0 v = (v(xvco.gph) + v(xvco.gpl) + v(xvco.gnh) + v(xvco.gnl))/4\n"
@@ -572,7 +575,8 @@ def pump_deck(corner, vctrl, trim):
     return (corner.preamble("pump with both sources steered into vcp")
             + f"venable en 0 {vdd}\nvsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            + bias_foot()
+            + "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"vup up 0 {vdd}\nvupb upb 0 0\nvdn dn 0 {vdd}\nvdnb dnb 0 0\n"
             + trims
             + "xpump up upb dn dnb trim3 trim2 trim1 trim0 ibias_cp vcp en vdd 0 pump\n"
@@ -592,7 +596,8 @@ def pulse_deck(corner, vctrl, trim):
             + KLU
             + f"venable en 0 {vdd}\nvsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+            + bias_foot()
+            + "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"vreference refsource 0 pulse(0 {vdd} 2n 40p 40p 4.96n 10n)\nrreference refsource ref 50\n"
             f"vdivided divsource 0 pulse(0 {vdd} 2n 40p 40p 4.96n 10n)\nrdivided divsource div 50\n"
             "vreset rst 0 0\n"

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from model.blocks import pump_trim, tune
-from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, column,
+from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, bias_foot, switch_nodesets, column,
                           in_parallel, report_parts, run_bench, trim_sources)
 
 TRIMS = (0, 15)
@@ -199,7 +199,8 @@ def clocks_and_pump(corner, trim, offset_s):
     return (f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "* VCO bias input as the load of ibias_vco\n"
+            + bias_foot()
+            + "* VCO bias input as the load of ibias_vco\n"
             "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"vreference refsource 0 pulse(0 {vdd} {FIRST_EDGE_S:.6e} {EDGE_S} {EDGE_S} {width:.6e} {PERIOD_S:.6e})\n"
             f"rreference refsource ref {SOURCE_OHM}\n"
@@ -246,6 +247,7 @@ def ripple_deck(corner, code, trim, vlock, offset_s, stop_s):
             "xcoil tp tn vdd coil\n"
             f"xvco tp tn vctrl {band_ports()} 0 vdd 0 vco\n"
             + band_sources(code, vdd)
+            + switch_nodesets(code, vdd)
             + ".control\n"
             f"tran {STEP_S} {stop_s:.6e} 0 {STEP_S}\n"
             "wrdata ripple.txt v(vctrl) v(vcp)\n"

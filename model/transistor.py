@@ -12,7 +12,7 @@ from model import compare, measure
 from model.blocks import pump_trim
 from model.corner import (COSIM_IMAGE, LOOP_RATIO, MMD_RATIO, MMD_RELEASE_S, PLANTED_LAG_S, PRESET_V,
                           REFERENCE_HZ, SPREAD_BOTTOM_FRACTION, VCO_INPUT_F, VCO_STEP_S, VCO_TARGET_HZ, BenchError,
-                          band_ports, band_sources, column, tank_route, trim_sources)
+                          band_ports, band_sources, bias_foot, switch_nodesets, column, tank_route, trim_sources)
 
 
 # settling run: behavioural VCO and dividers, transistor PFD, pump, filter, bias
@@ -40,7 +40,8 @@ def settling_deck(corner, tuning, close_s, stop_s):
             f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "* VCO bias input as the load of ibias_vco\n"
+            + bias_foot()
+            + "* VCO bias input as the load of ibias_vco\n"
             "xvcoload ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"vreference refsource 0 pulse(0 {vdd} 5n 40p 40p 4.96n 10n)\n"
             "rreference refsource ref 50\n"
@@ -135,9 +136,11 @@ def transistor_deck(corner, tuning, vlock, trim, timing, label, mash=False):
             f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             "xbias en ibias_vco ibias_cml ibias_cp vpre sel1 sel0 vdd 0 bias\n"
-            "xcoil tp tn vdd coil\n"
+            + bias_foot()
+            + "xcoil tp tn vdd coil\n"
             f"xvco tp tn vctrl {band_ports()} ibias_vco vdd 0 vco\n"
             + band_sources(tuning.code, vdd)
+            + switch_nodesets(tuning.code, vdd)
             + "xdiv tp tn ip in qp qn ibias_cml vdd 0 div2\n"
             + tank_route()
             + "* phase buffers, the ck0 tap clocks the MMD\n"
