@@ -12,7 +12,8 @@ vbuf vdd_buf 0 {vdd}
 xbias vdd ibias_vco ibias_cml ibias_cp vpre select1 select0 vdd 0 bias
 * The preset ladder's foot sits within a millivolt of ground behind its on switch. Without this
 * the operating points at ff_cold failed gmin and source stepping in some samples and ended in
-* ngspice's transient fallback, ten times a run at 9 s each; the phases print the same with it.
+* ngspice's transient fallback, ten times a run at 9 s each. With it the phase errors at ff_cold
+* moved by at most 0.0016 deg (doc/failures.rst, Operating points).
 .nodeset v(xbias.lad0)=0
 vselect1 select1 0 {tap == 2 ? vdd : 0}
 vselect0 select0 0 {tap == 1 ? vdd : 0}

@@ -457,7 +457,7 @@ Electrical characteristics
 
 The corners are tt (27 °C, 1.8 V), ss_hot (125 °C, 1.71 V, resistors and
 capacitors high) and ff_cold (-40 °C, 1.89 V, resistors and capacitors low).
-The figures come from the whole sign-off run of commit 62c5793, with every
+The figures come from the whole sign-off run of commit 89ba923, with every
 corner, sample and fault. A figure marked extracted was simulated with the
 drawn divide-by-2 and quadrature buffers extracted (capacitance only) and every
 other block as its schematic, and one marked schematic holds no drawn block.
@@ -566,7 +566,7 @@ Limits marked (project row) are the design's own, beside the specification's.
      - at most -42
      - -105.1
      - -104.5
-     - -105.1
+     - -105.5
      - ``spur``, PFD, pump and filter on transistors with the VCO gain, worse
        trim end (15), schematic with the divide-by-2 extracted
    * - power of the whole IP in lock, phases loaded by 50 fF (mW)
@@ -578,8 +578,8 @@ Limits marked (project row) are the design's own, beside the specification's.
        synthesis and OpenSTA
    * - lock from reset to 20 ppm, band search and trim included (us)
      - at most 40
-     - 24.3
-     - 19.8
+     - 24.2
+     - 18.1
      - 23.4
      - ``model``, extracted measurements, the longer of two targets placed
        either side of the preset frequency, lock flag held for two detector
@@ -587,7 +587,7 @@ Limits marked (project row) are the design's own, beside the specification's.
    * - peak reduction at 3.2 GHz, 1 MHz RBW (dB)
      - at least 10
      - 11.70
-     - 11.70
+     - 11.71
      - 11.69
      - ``model``, one triangle period, worse of the two worst band alignments
    * - the same at the 1.6 GHz phases (dB)
@@ -612,16 +612,16 @@ Limits marked (project row) are the design's own, beside the specification's.
    * - phase margin (deg), loop from the margin bench's own measurements
      - at least 45 (project row)
      - 54.95
-     - 50.35
-     - 55.49
+     - 50.42
+     - 55.50
      - ``margin``, one band's tuning, the pump's charge slope through the PFD
-       (263.6, 268.6, 281.7 uA) and the filter's elements, schematic with the
+       (263.8, 267.3, 282.2 uA) and the filter's elements, schematic with the
        divide-by-2 extracted
    * - its crossover (MHz)
      - reported
-     - 1.067
-     - 1.205
-     - 0.951
+     - 1.068
+     - 1.200
+     - 0.953
      - ``margin``
    * - VCO supply pushing at the lock point (MHz/V)
      - reported
@@ -643,16 +643,16 @@ Limits marked (project row) are the design's own, beside the specification's.
      - ``model``, device noise and the supply term together
    * - frequency error at the end of the settling run (ppm)
      - at most 20
-     - 0.155
-     - 0.051
-     - 0.036
+     - 0.315
+     - 0.845
+     - 0.018
      - ``loop``, settling run with a behavioural VCO and dividers fitted at the
        corner, extracted
    * - static phase error after trim (ps)
      - stretch 15
-     - 5.42
-     - 6.27
-     - 3.90
+     - 5.18
+     - 5.85
+     - 3.69
      - ``loop``, settling run, last microsecond, extracted
    * - cycles with a wrong VCO count, of ten
      - 0
@@ -669,9 +669,9 @@ Limits marked (project row) are the design's own, beside the specification's.
      - ``loop``, every block on transistors, integer mode, extracted
    * - model against transistors, step response (% of its peak)
      - at most 20
-     - 12.8
-     - 29.2
-     - 106.5
+     - 18.7
+     - 24.9
+     - 102.0
      - ``loop``, extracted, not met
    * - MMD periods with a wrong count, stored MASH sequence
      - 0
@@ -945,7 +945,7 @@ budget, but over 200 samples their phase error's mean plus three sigma read
 3.05 and 3.17 degrees at tt and ss_hot against 3.0.
 
 The model does not agree with the transistors within 20 % on the step response
-at ss_hot and ff_cold (29.2 and 106.5 %, 12.8 % at tt, ``loop`` bench, ten cycles
+at ss_hot and ff_cold (24.9 and 102.0 %, 18.7 % at tt, ``loop`` bench, ten cycles
 on transistors, extracted). The two loops start from different equilibria, and
 the ten cycles carry the start's drift.
 

@@ -16,7 +16,7 @@ and Liao Jiawen, "A new fast-locking fractional-N phase-locked loop using a
 current-steering charge pump", Application of Electronic Technique, 2020, vol.
 46, no. 12, section 1.2.
 
-Our figures come from the whole sign-off run of commit 62c5793 unless a
+Our figures come from the whole sign-off run of commit 89ba923 unless a
 different run is named. Each names its bench and whether the blocks were
 schematic or extracted, as the README's results table does.
 
@@ -49,7 +49,7 @@ core draws 17.4 mW (abstract). Ours is built on SKY130 at 1.8 V ±5 % from -40 t
      - 5000 ppm down (4997 ppm), triangle at 31.25 kHz
    * - peak reduction
      - 16.46 dB, measured
-     - 11.71 dB at tt, 1 MHz RBW (``model`` bench)
+     - 11.70 dB at tt, 1 MHz RBW (``model`` bench)
 
 The frequency comes from the application, not from the process. The IP clocks
 the transmit side of a 6.4 Gb/s serial link through a quarter-rate serializer,
@@ -173,7 +173,7 @@ cycles (31.25 kHz) and the depth 4997 ppm. Three smaller depths can be chosen by
 register. With spread off the ratio is the integer 16 and the MASH is cleared,
 so no quantization noise is added.
 
-The peak reduction reads 11.71, 11.70 and 11.69 dB at tt, ss_hot and ff_cold at
+The peak reduction reads 11.70, 11.71 and 11.69 dB at tt, ss_hot and ff_cold at
 3.2 GHz and 1 MHz RBW (``model`` bench, one triangle period, the worse of the
 two worst band alignments), against the original's measured 16.46 dB
 (section 2). The gap is the frequency, not the modulator. A flat spread W wide
@@ -231,10 +231,10 @@ The band search is needed because the bands move by 5 to 6 % between the corners
 (the ``vco`` bench figures above). The pump trim stands in for the original's
 programmable current and keeps the crossover near 1 MHz at every corner (0.98,
 1.11 and 0.89 MHz). Lock from reset to 20 ppm, band search and trim included,
-takes 24.3, 19.8 and 23.4 us against 40 (``model`` bench, the longer of two
+takes 24.2, 18.1 and 23.4 us against 40 (``model`` bench, the longer of two
 targets placed either side of the preset frequency, each run held two lock
 detector windows after the flag). The static phase error
-after trim is 5.42, 6.27 and 3.90 ps (``loop`` bench, settling run, extracted).
+after trim is 5.18, 5.85 and 3.69 ps (``loop`` bench, settling run, extracted).
 
 Lock detection
 --------------
@@ -320,9 +320,9 @@ flow into the dump branch, so the pump does not fight the preset buffer.
      - 0.11
      - ``preset``, 1.15 V tap, schematic
    * - static phase error after trim (ps, stretch 15)
-     - 5.42
-     - 6.27
-     - 3.90
+     - 5.18
+     - 5.85
+     - 3.69
      - ``loop``, settling run, extracted
 
 These figures show what the technique buys here. A 200 ps lead delivers the
@@ -333,7 +333,7 @@ hold the mismatch to at most 2.3 % in the same run. The preset settles to within
 1 mV with the pump enabled. The fault ``pump_steering_swapped``, which swaps the
 steering inputs in the pump's port list, reverses the sign of the net charge,
 and the sign-off's fault run catches it on that row. The reference spur, where a
-pump's leftover charge a cycle shows, reads -105.1, -104.5 and -105.1 dBc
+pump's leftover charge a cycle shows, reads -105.1, -104.5 and -105.5 dBc
 against -42 (``spur`` bench, worse trim end). The steady current of both sources
 and the buffer costs 0.69 mW of the 28.51 mW of the whole IP at tt (``power``
 bench).

@@ -433,6 +433,23 @@ Model 85 to 90 % off the settling run at ss_hot and ff_cold
   lag was 512 ps at ss_hot. The model now starts from vctrl as the transistors
   hold it before the close, which brings the settling run to 9.6 and 19.6 %.
 
+The settling run's oscillator ran 82 ppm slow and set the run's step
+  The settling run's behavioural VCO was a quadrature pair of B sources at the
+  divided 100 MHz. Trap at the 50 ps step it needed runs such a pair slow by
+  (omega h)^2/12, 82 ppm, and that step held the run to at least 106,000 points
+  (158,000 in all at tt, 340 CPU-s a corner in the whole run of c6f5aeb).
+  ``model/divided_vco.va`` now turns only at the offset from the preset's divided
+  frequency, with the carrier's phase taken from absolute time, and bounds its
+  own steps: 5 ps within 0.035 rad of an edge, the rest up to the next edge. The
+  run's step limit is 1 ns. Settling runs alone on the tunings of that whole run:
+  188, 173 and 194 CPU-s at tt, ss_hot and ff_cold, settled vctrl 2.2 mV lower at
+  tt (0.7789 V), static phase -5.29, -5.68 and -3.69 ps against -5.42, -6.27 and
+  -3.90, lock error 0.45, 0.47 and 0.03 ppm against 0.16, 0.05 and 0.04.
+  In the whole run of 89ba923 the settling runs took 291, 283 and 291 CPU-s
+  under the run's load (340, 326 and 340 in that of c6f5aeb) and read a static
+  phase of -5.18, -5.85 and -3.69 ps and a lock error of 0.315, 0.845 and
+  0.018 ppm.
+
 Loop model
 ----------
 
@@ -480,6 +497,24 @@ Icarus and Verilator lock runs read 30 ns apart
   1 ps, the two runs took different time steps from 66 ns on, and vcp first
   parted by 33 uV in one pump pulse at 15.617 us. The wrapper's timescale is now
   1 fs, and the two images read 17.875 us alike.
+
+The model's VCO edges fell on a 10 ps grid
+  The adc bridge reads the model's 3.2 GHz output on time points, so at the fixed
+  10 ps step each VCO edge came up to 10 ps late at random, and a lock run took
+  over four million steps. The oscillator now bounds each step so that a point
+  lands 0.25 ps past every zero crossing of its output (``$bound_step`` in
+  ``model/vco.va``) and its rotation turns at most 0.02 rad a step; the lock and
+  spread runs step up to 160 ps, and the short runs compared with the transistors
+  keep 10 ps between the pump's pulses. Lock and spread runs alone on the blocks of
+  the whole run of c6f5aeb took 128, 138 and 155 CPU-s at tt, ss_hot and ff_cold
+  (344 at tt before). The worse lock time moved from 24.285 to 24.205 us at tt,
+  19.775 to 18.075 at ss_hot and 23.424 to 23.415 at ff_cold: at ss_hot the last
+  swing past 20 ppm, -24 ppm at 19.27 us with the edges' noise, now peaks at
+  -19.7 ppm. The spread reduction read 11.698, 11.712 and 11.687 dB against 11.704,
+  11.699 and 11.690.
+  In the whole run of 89ba923, with the operating points below, the lock times
+  read 24.195, 18.064 and 23.415 us and the spread reduction 11.698, 11.712 and
+  11.694 dB, and the lock and spread runs took 128, 133 and 144 CPU-s.
 
 No divided clock from power-up in the model
   The behavioural MMD stayed unknown until a restart pulse, so the watchdog
@@ -531,3 +566,28 @@ The lock runs ended before a window was judged in lock
   the whole record with the flag high at its end. At tt the lock times stay at
   16.755 and 24.285 us (lock runs alone on the blocks of the whole run of
   3afec4f), and the two runs took 253 CPU-s.
+
+Operating points
+----------------
+
+Operating points at ff_cold ended in ngspice's transient fallback
+  Under the sign-off's HSPICE compatibility mode, at ff_cold (-40 C, 1.89 V) the
+  operating point of every deck that holds the bias block or the VCO failed
+  dynamic gmin, true gmin and source stepping, and ngspice fell back to its
+  transient operating point: 46 times in the divider bench (ten times a run in
+  four of the twenty samples, which then took 121 to 168 CPU-s against 60 to 80),
+  54 in the model bench and 10 to 15 in each of the loop, spur and margin benches
+  (whole run of c6f5aeb), about 9 s each in the larger decks. Two kinds of node
+  start it: the foot of the preset ladder, which its on switch holds within a
+  millivolt of ground, and the ends of the band switches, which the divider deck
+  already placed. Every deck of the loop, model, spur and margin benches and the
+  divider deck now puts the ladder's foot at 0 V, and the Python decks put the
+  switch ends at 0.05 of vdd behind a closed switch and 0.65 behind an open one
+  (``bias_foot`` and ``switch_nodesets`` in ``model/corner.py``). Rerun by hand on
+  the decks of that whole run, samples 2, 12 and 20 at ff_cold and sample 1 at tt
+  read the same phase and duty errors to 0.0001 deg and 0.0001 %, and the model's
+  bands 0, 8 and 16 at ff_cold the same frequencies to 1 kHz, with no fallback.
+  In the whole run of 89ba923 five ff_cold samples (1, 5, 8, 9 and 14) moved by
+  at most 0.0016 deg in phase error and 0.0002 % in duty error, the 3-sigma rows
+  at ff_cold by at most 0.0004 deg, and no divider row at tt or ss_hot moved; the divider bench took 51.4 CPU-minutes against 65.2 in the run of
+  c6f5aeb, and the model bench 15.5 at ff_cold against 22.4.

@@ -219,7 +219,7 @@ class Corner:
 # stepping and ended in ngspice's transient fallback, about 9 s of CPU each time: 54 times in the
 # model bench at that corner in the whole run of c6f5aeb, and 10 times in some divider runs. The
 # preset ladder's foot sits within a millivolt of ground behind its on switch, and putting it
-# there lets gmin stepping finish; the divider's runs then print the same phases to 0.0001 deg.
+# there lets gmin stepping finish (doc/failures.rst, Operating points).
 def bias_foot(instance="xbias"):
     return f".nodeset v({instance}.lad0)=0\n"
 

@@ -22,9 +22,9 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 62c5793 on a clean clone
+The figures come from the whole `.ci/run` of commit 89ba923 on a clean clone
 with an empty HOME: both configurations with every corner, sample and fault,
-53.1 minutes on 8 cores and 338.9 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
+42.5 minutes on 8 cores and 256.4 CPU-minutes (see Cost of a run below). Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -47,26 +47,26 @@ Verilog-A oscillator, XSPICE logic and the control RTL itself through d_cosim.
 | the same from an ideal tank drive (deg) | at most 3.0 | 1.85 | 2.10 | 1.55 | `quad` (quadrature configuration), 20 samples, extracted |
 | duty-cycle error (%) | at most 2.0 | 0.68 | 0.99 | 0.50 | `divider`, 20 samples, extracted |
 | four phase buffers' power at 3.2 GHz (mW) | at most 9.6 at tt (project row) | 10.43 | | | `divider`, extracted, not met (below) |
-| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.3 | 19.8 | 23.4 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
-| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.70 | 11.70 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
+| lock from reset to 20 ppm, band search and trim included (us) | at most 40 | 24.2 | 18.1 | 23.4 | `model`, extracted measurements, the longer of two targets placed either side of the preset frequency, control logic Verilated |
+| peak reduction at 3.2 GHz, 1 MHz RBW (dB) | at least 10 | 11.70 | 11.71 | 11.69 | `model`, one triangle period, worse of the two worst band alignments |
 | the same at the 1.6 GHz phases (dB) | reported | 8.75 | 8.75 | 8.74 | `model` |
 | integrated jitter at the phases, 10 kHz to 50 MHz, spread off (ps rms) | at most 2.5 (stretch 2.0) | 0.56 | 0.55 | 0.56 | `model`, noise budget (estimate) |
 | crossover (MHz), phase margin (deg) | reported | 0.98, 55.5 | 1.11, 51.7 | 0.89, 55.2 | `model`, fitted loop values |
-| phase margin (deg) | at least 45 (project row) | 54.95 | 50.35 | 55.49 | `margin`, from its own band tuning, pump charge slope through the PFD and filter elements |
-| its crossover (MHz) | reported | 1.067 | 1.205 | 0.951 | `margin` |
+| phase margin (deg) | at least 45 (project row) | 54.95 | 50.42 | 55.50 | `margin`, from its own band tuning, pump charge slope through the PFD and filter elements |
+| its crossover (MHz) | reported | 1.068 | 1.200 | 0.953 | `margin` |
 | VCO supply pushing (MHz/V), phases' delay against the buffers' supply (ps/mV) | reported | -84.96, -0.190 | -82.18, -0.226 | -78.87, -0.132 | `model`, at its lock point |
 | largest flat supply noise, 10 kHz to 50 MHz, for 2.5 ps of jitter (nV/rtHz) | reported | 356 | 369 | 380 | `model`, the jitter row's condition on the supply |
-| frequency error at the end of the settling run (ppm) | at most 20 | 0.155 | 0.051 | 0.036 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner, extracted |
-| static phase error after trim (ps) | stretch 15 | 5.42 | 6.27 | 3.90 | `loop`, settling run, last microsecond |
+| frequency error at the end of the settling run (ppm) | at most 20 | 0.315 | 0.845 | 0.018 | `loop`, settling run: transistor PFD, pump, filter, bias; behavioural VCO and dividers fitted at the corner (`model/divided_vco.va`), extracted |
+| static phase error after trim (ps) | stretch 15 | 5.18 | 5.85 | 3.69 | `loop`, settling run, last microsecond |
 | ten cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `loop`, every block on transistors, integer mode and MASH at the bottom of the spread, extracted |
 | sign of the correction of a planted lag | 1 | 1 | 1 | 1 | `loop`, every block on transistors, integer mode, extracted |
-| model against transistors, step response (% of its peak) | at most 20 | 12.8 | 29.2 | 106.5 | `loop`, ten cycles on transistors, vctrl form, not met (below) |
+| model against transistors, step response (% of its peak) | at most 20 | 18.7 | 24.9 | 102.0 | `loop`, ten cycles on transistors, vctrl form, not met (below) |
 | MMD periods with a wrong count, stored MASH sequence | 0 | 0 | 0 | 0 | `mmd`, clocked by an extracted buffer's tap |
 | counter error after a 3 us hold | 0 | 0 | 0 | 0 | `counter`, schematic |
 | filter transimpedance at 100 MHz (ohm) | at most 80 | 52.4 | 30.7 | 74.5 | `filter`, VCO as the load, schematic |
 | vctrl against vpre 300 ns into the preset, pump on (mV) | at most 5 | 0.63 | 0.72 | 0.11 | `preset`, 1.15 V tap, schematic |
 | pump up and down mismatch (%) | at most 5 | 0.62 | 0.70 | 0.71 | `pump`, schematic |
-| reference spur at 3.2 GHz (dBc) | at most -42 | -105.1 | -104.5 | -105.1 | `spur`, PFD, pump, filter and bias on transistors in lock, worse trim end |
+| reference spur at 3.2 GHz (dBc) | at most -42 | -105.1 | -104.5 | -105.5 | `spur`, PFD, pump, filter and bias on transistors in lock, worse trim end |
 | power of the whole IP in lock, phases on 50 fF (mW) | at most 32 at tt | 28.51 | | | `power`, divide-by-2 and buffers extracted, logic 3.79 of it from synthesis and OpenSTA |
 | logic routed: violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.204, +0.115 (worst of slow and fast) | | | `flow`, the kit's OpenROAD flow on sky130hd, slow corner ss 100 °C 1.60 V, fast ff -40 °C 1.95 V, 5 % derate |
 | net charge into vcp a reference cycle, div 200 ps behind ref, trim 0 (fC) | at least 0 (project row) | 40.5 | 42.2 | 42.7 | `pump`, through the PFD, schematic |
@@ -119,10 +119,14 @@ lock points sit at 0.71 to 0.82 V, where the transistor loop's free-running VCO
 read 310 to 1560 ppm below the model's tuning curve fitted at a 4 ps step, and the
 ten cycles read 93.4, 17.0 and 322.2 % (vctrl form, whole run of ce03a23). With
 every VCO fit and the model's band table at the transistor loop's own 6 ps step
-they read 12.8, 29.2 and 106.5 %: the two loops still start from different
-equilibria, and the ten cycles carry the start's drift. On the schematic the same
-comparison read 15.9, 20.1 and 23.8 % after three recorded attempts, so the row
-stays in `signoff/pending`.
+they read 12.8, 29.2 and 106.5 % (62c5793). With the model's VCO edges placed
+within 0.25 ps of their crossings rather than on a 10 ps grid, and the settling
+run's oscillator free of its 82 ppm integration error, they read 18.7, 24.9 and
+102.0 % (89ba923): the figure moves by several points with the model's edge
+timing alone, the two loops still start from different equilibria, and the ten
+cycles carry the start's drift. On the schematic the same comparison read 15.9,
+20.1 and 23.8 % after three recorded attempts, so the row stays in
+`signoff/pending`.
 
 Jitter is an estimate. Device noise comes from `.noise` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
@@ -156,57 +160,58 @@ below. A run's scale factor is their CPU in that run over 52.5, and its CPU
 divided by the factor should stay within 250 CPU-minutes (`signoff/pending`
 while it does not).
 
-The whole `.ci/run` of commit 62c5793 on a clean clone, with an empty HOME and
-nothing else running on 8 cores, took 53.1 minutes and 338.9 CPU-minutes (user
-20,026 s and system 308 s of `/usr/bin/time -v`). Its five block benches took
-53.71 CPU-minutes, a factor of 1.023, so 331.3 CPU-minutes on the reference
-machine. On the same machine three hours earlier the whole run of commit
-3afec4f, before the margin bench, its fault, the longer lock runs and the supply
-runs, took 51.4 minutes and 317.8 CPU-minutes with a factor of 1.057, so 300.8;
-the whole run of commit 09e8285, with the same figures, took 31.3 minutes and
-200.6 CPU-minutes on another machine with a factor of 0.752, so 266.6. The
-benches do not scale alike under a full load: the loop bench, unchanged between
-3afec4f and 62c5793, took 71.6 and 83.1 CPU-minutes in the two runs, and from the
-first machine to the second the block benches took 1.40 times the CPU and the
-divider bench 1.92 times. The phases are signoff's own wall-clock times; the
-rest of the run installs, builds the layouts and the co-simulation image, and
+The whole `.ci/run` of commit 89ba923 on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 42.5 minutes and 256.4 CPU-minutes (user
+15,159 s and system 225 s of `/usr/bin/time -v`). Its five block benches took
+47.94 CPU-minutes, a factor of 0.913, so 280.8 CPU-minutes on the reference
+machine. The whole run of commit c6f5aeb, the same drawing before the model's
+oscillators bounded their own steps and the operating points at ff_cold were
+placed (`doc/failures.rst`, Loop bench, Loop model and Operating points), took
+49.8 minutes and 299.9 CPU-minutes with a factor of 1.011, so 296.8; that of
+62c5793, 53.1 minutes and 338.9 CPU-minutes with a factor of 1.023, so 331.3. All
+three ran on this machine. The benches do not scale alike with the machine's
+load: the loop bench's unchanged ten-cycle run took 292 CPU-s at tt in the run of
+c6f5aeb and 321 in that of 89ba923, and the new settling run took 188 CPU-s at tt
+run by hand beside two others and 291 in the whole run. The phases are signoff's own wall-clock times;
+the rest of the run installs, builds the layouts and the co-simulation image, and
 runs pytest and the logic testbenches.
 
-| configuration, phase | what runs | wall time (s), 62c5793 |
-|---|---|---|
-| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 84 |
-| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 11 |
-| sscg: spec | every bench at every corner, sample and crossing | 2586 |
-| sscg: faults | four faults, each rerunning its row at every corner | 388 |
+| configuration, phase | what runs | wall time (s), 62c5793 | wall time (s), 89ba923 |
+|---|---|---|---|
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 84 | 73 |
+| quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 11 | 10 |
+| sscg: spec | every bench at every corner, sample and crossing | 2586 | 2033 |
+| sscg: faults | four faults, each rerunning its row at every corner | 388 | 334 |
 
-The flow bench runs on one thread, and it starts about 17 minutes into the spec
-phase and ends last, so it sets the phase's length.
+The flow bench runs on one thread. In the run of 89ba923 it started about 12
+minutes into the spec phase (1309 s of its own wall time) and ended last, so it
+sets the phase's length.
 
 Each bench's CPU comes from its own prints: `cpu_s` of every block bench run,
 and the `cpu` lines of the loop, model, spur, power, margin and flow benches
 (their ngspice, Verilator, OpenVAF, Yosys and OpenROAD children).
 
-| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 62c5793 |
-|---|---|---|---|
-| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 83.1 (27.5, 25.7, 29.8) |
-| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 68.5 (21.6, 21.4, 25.5) |
-| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 79.4 (65 runs, 73 s a run) |
-| `flow` | no corners (its own slow and fast corners) | | 17.8 |
-| `spur` | tt, ss_hot, ff_cold | | 7.4 |
-| `power` | tt | | 5.5 |
-| `margin` | tt, ss_hot, ff_cold | | 2.9 |
-| `vco` | three corners, four crossings | 21.4 | 22.7 |
-| `counter` | three corners | 10.9 | 9.8 |
-| `quad` (quadrature) | 20 samples at three corners | 9.3 | 9.8 |
-| `mmd` | three corners, four crossings | 6.9 | 7.5 |
-| `pump` | three corners, four crossings | 4.0 | 3.9 |
-| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.4 |
-| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 9.2 |
-| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.7 |
-| fault `filter_r1_short` | `margin` at three corners | | 2.9 |
-| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 |
+| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 62c5793 | CPU-minutes, 89ba923 |
+|---|---|---|---|---|
+| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 83.1 (27.5, 25.7, 29.8) | 60.6 (20.1, 19.2, 21.3) |
+| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 68.5 (21.6, 21.4, 25.5) | 45.1 (14.6, 15.0, 15.5) |
+| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 79.4 (65 runs, 73 s a run) | 51.4 (65 runs, 47 s a run) |
+| `flow` | no corners (its own slow and fast corners) | | 17.8 | 16.0 |
+| `spur` | tt, ss_hot, ff_cold | | 7.4 | 5.3 |
+| `power` | tt | | 5.5 | 4.8 |
+| `margin` | tt, ss_hot, ff_cold | | 2.9 | 2.9 |
+| `vco` | three corners, four crossings | 21.4 | 22.7 | 20.0 |
+| `counter` | three corners | 10.9 | 9.8 | 9.8 |
+| `quad` (quadrature) | 20 samples at three corners | 9.3 | 9.8 | 8.6 |
+| `mmd` | three corners, four crossings | 6.9 | 7.5 | 6.1 |
+| `pump` | three corners, four crossings | 4.0 | 3.9 | 3.5 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.4 | 2.2 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 9.2 | 7.9 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.7 | 1.6 |
+| fault `filter_r1_short` | `margin` at three corners | | 2.9 | 2.2 |
+| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 | 8.5 |
 
-`make` on a fresh clone with an empty HOME, after that run, ran the loop bench
+`make` on a fresh clone with an empty HOME, after the run of 62c5793, ran the loop bench
 at tt in 7.9 minutes of wall time and 19.2 CPU-minutes (5.8 and 13.7 after the
 run of c570525), printing a line as each simulation started and ended.
 
