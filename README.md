@@ -216,9 +216,12 @@ and the `cpu` lines of the loop, model, spur, power, margin and flow benches
 | fault `filter_r1_short` | `margin` at three corners | | 2.9 | 2.2 | 2.4 |
 | the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 | 8.5 | 8.6 |
 
-`make` on a fresh clone with an empty HOME, after the run of 62c5793, ran the loop bench
-at tt in 7.9 minutes of wall time and 19.2 CPU-minutes (5.8 and 13.7 after the
-run of c570525), printing a line as each simulation started and ended.
+`make` on a fresh clone of 965c19c with an empty HOME, with nothing beside it,
+took 4.8 minutes of wall time and 11.8 CPU-minutes (`/usr/bin/time -v` of the
+whole `make`: the layouts, the co-simulation image and the loop bench at tt, which
+took 280 s of its own wall time), printed a line as each simulation started and
+ended, and gave the loop rows at tt as in the whole run (7.9 minutes and 19.2
+CPU-minutes after the run of 62c5793).
 
 ## Layout
 
