@@ -398,8 +398,11 @@ SUPPLY_STOP_S = 12e-9
 SUPPLY_CYCLES = 12
 
 
-def vco_copy(name, vctrl_v, step_at_s, vctrl_step_v=0.0, supply="vdd"):
-    """The VCO with its bias block, coil and divider, its nodes suffixed by name, its vctrl stepped."""
+def vco_copy(name, code, vdd, vctrl_v, step_at_s, vctrl_step_v=0.0, supply="vdd"):
+    """The VCO with its bias block, coil and divider at band code, its nodes suffixed by name, its vctrl stepped.
+
+    The band sources are the deck's, shared by the copies; each copy places its own switch ends.
+    """
     return (f"* copy {name}\n"
             f"xbias_{name} en ibias_vco_{name} ibias_cml_{name} ibias_cp_{name} vpre_{name} "
             f"sel1 sel0 {supply} 0 bias\n"
@@ -408,7 +411,8 @@ def vco_copy(name, vctrl_v, step_at_s, vctrl_step_v=0.0, supply="vdd"):
             "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
             f"xcoil_{name} tp_{name} tn_{name} {supply} coil\n"
             f"xvco_{name} tp_{name} tn_{name} vctrl_{name} {band_ports()} ibias_vco_{name} {supply} 0 vco\n"
-            f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
+            + switch_nodesets(code, vdd, f"xvco_{name}")
+            + f"xdiv_{name} tp_{name} tn_{name} ip_{name} in_{name} qp_{name} qn_{name} ibias_cml_{name} "
             f"{supply} 0 div2\n"
             + tank_route(f"_{name}")
             + f"vcontrol_{name} vctrl_{name} 0 pwl(0 {vctrl_v:.6f} {step_at_s:.6e} {vctrl_v:.6f} "
@@ -427,9 +431,8 @@ def lag_deck(corner, code, vctrl_v):
             + f"venable en 0 {vdd}\n"
             f"vsel1 sel1 0 0\nvsel0 sel0 0 {vdd}\n"
             + band_sources(code, vdd)
-            + switch_nodesets(code, vdd, "xvco_a") + switch_nodesets(code, vdd, "xvco_b")
-            + vco_copy("a", vctrl_v, LAG_STEP_AT_S)
-            + vco_copy("b", vctrl_v, LAG_STEP_AT_S, LAG_STEP_V)
+            + vco_copy("a", code, vdd, vctrl_v, LAG_STEP_AT_S)
+            + vco_copy("b", code, vdd, vctrl_v, LAG_STEP_AT_S, LAG_STEP_V)
             + ".option klu\n"
             ".control\n"
             f"tran {VCO_STEP_S:.0e} {LAG_STOP_S:.6e} 0 {VCO_STEP_S:.0e}\n"
@@ -446,9 +449,8 @@ def pushing_deck(corner, code, vctrl_v):
             f"vsupplyb vdd_b 0 pwl(0 {vdd} {SUPPLY_STEP_AT_S:.6e} {vdd} {SUPPLY_STEP_AT_S + 20e-12:.6e} "
             f"{vdd + SUPPLY_STEP_V:.6f})\n"
             + band_sources(code, vdd)
-            + switch_nodesets(code, vdd, "xvco_a") + switch_nodesets(code, vdd, "xvco_b")
-            + vco_copy("a", vctrl_v, SUPPLY_STEP_AT_S)
-            + vco_copy("b", vctrl_v, SUPPLY_STEP_AT_S, supply="vdd_b")
+            + vco_copy("a", code, vdd, vctrl_v, SUPPLY_STEP_AT_S)
+            + vco_copy("b", code, vdd, vctrl_v, SUPPLY_STEP_AT_S, supply="vdd_b")
             + ".option klu\n"
             ".control\n"
             f"tran {VCO_STEP_S:.0e} {SUPPLY_STOP_S:.6e} 0 {VCO_STEP_S:.0e}\n"

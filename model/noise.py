@@ -9,8 +9,8 @@ import numpy as np
 
 from model import measure, transfer
 from model.blocks import pump_trim, tune
-from model.corner import (VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, bias_foot, switch_nodesets, column,
-                          in_parallel, tank_route)
+from model.corner import (VCO_TARGET_HZ, BenchError, Corner, band_ports, band_sources, bias_foot, column, in_parallel,
+                          switch_nodesets, tank_route)
 
 BAND_HZ = (10e3, 50e6)
 PHASE_HZ = VCO_TARGET_HZ / 2

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from model.blocks import pump_trim, tune
-from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, bias_foot, switch_nodesets, column,
-                          in_parallel, report_parts, run_bench, trim_sources)
+from model.corner import (REFERENCE_HZ, VCO_TARGET_HZ, BenchError, band_ports, band_sources, bias_foot, column,
+                          in_parallel, report_parts, run_bench, switch_nodesets, trim_sources)
 
 TRIMS = (0, 15)
 WORKERS = 2

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -168,8 +171,6 @@ wrdata out.txt v(div)
 
 
 def divided_oscillator(tmp_path, c, phase):
-    import subprocess
-    from pathlib import Path
     source = Path(__file__).resolve().parents[1] / "model" / "divided_vco.va"
     built = subprocess.run(["openvaf", str(source), "-o", str(tmp_path / "divided_vco.osdi")],
                            capture_output=True, text=True, timeout=60)
