@@ -22,10 +22,10 @@ idle is held at the filter voltage by a unity-gain buffer.
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 4c7bb76 on a clean clone
+The figures come from the whole `.ci/run` of commit 8fe03d2 on a clean clone
 with an empty HOME: both configurations with every corner, sample and fault,
-38.8 minutes on 8 cores and 219.1 CPU-minutes (see Cost of a run below). The run
-of 89ba923, the same code before these documents, gave every figure the same. Rows marked extracted are simulated with the drawn
+39.9 minutes on 8 cores and 227.1 CPU-minutes (see Cost of a run below). The runs
+of 89ba923 and 4c7bb76 gave every figure the same. Rows marked extracted are simulated with the drawn
 divide-by-2 and quadrature buffers extracted (capacitance only) and every other
 block as its schematic; rows marked schematic hold no drawn block. Mismatch rows
 are the worst of 20 fixed-seed samples at each corner. Figures marked model come
@@ -161,67 +161,69 @@ below. A run's scale factor is their CPU in that run over 52.5, and its CPU
 divided by the factor should stay within 250 CPU-minutes (`signoff/pending`
 while it does not).
 
-The whole `.ci/run` of commit 4c7bb76 on a clean clone, with an empty HOME and
-nothing else running on 8 cores, took 38.8 minutes and 219.1 CPU-minutes (user
-12,931 s and system 217 s of `/usr/bin/time -v`). Its five block benches took
-41.46 CPU-minutes, a factor of 0.790, so 277.5 CPU-minutes on the reference
-machine. The run of its code, commit 89ba923, an hour earlier on the same
+The whole `.ci/run` of commit 8fe03d2 on a clean clone, with an empty HOME and
+nothing else running on 8 cores, took 39.9 minutes and 227.1 CPU-minutes (user
+13,402 s and system 222 s of `/usr/bin/time -v`). Its five block benches took
+43.97 CPU-minutes, a factor of 0.838, so 271.1 CPU-minutes on the reference
+machine. That of 4c7bb76, whose code differs only in where the lag and pushing
+decks write their band-switch nodesets, took 38.8 minutes and 219.1 CPU-minutes
+with a factor of 0.790, so 277.5. The run of commit 89ba923, the same code as 4c7bb76, on the same
 machine with a few single operating-point runs of about a minute of CPU beside
 it, took 42.5 minutes and 256.4 CPU-minutes with a factor of 0.913, so 280.8.
 The whole run of commit c6f5aeb, the same drawing before the model's oscillators
 bounded their own steps and the operating points at ff_cold were placed
 (`doc/failures.rst`, Loop bench, Loop model and Operating points), took 49.8
 minutes and 299.9 CPU-minutes with a factor of 1.011, so 296.8; that of 62c5793,
-53.1 minutes and 338.9 CPU-minutes with a factor of 1.023, so 331.3. All four ran
+53.1 minutes and 338.9 CPU-minutes with a factor of 1.023, so 331.3. All five ran
 on this machine. The benches do not scale alike with the machine's load: the
-loop bench's unchanged ten-cycle run took 292, 321 and 233 CPU-s at tt in the
-runs of c6f5aeb, 89ba923 and 4c7bb76, and the new settling run took 188 CPU-s at
-tt run by hand beside two others, 291 in the run of 89ba923 and 219 in that of
-4c7bb76. The phases are signoff's own wall-clock times; the rest of the run
+loop bench's unchanged ten-cycle run took 292, 321, 233 and 248 CPU-s at tt in
+the runs of c6f5aeb, 89ba923, 4c7bb76 and 8fe03d2, and the new settling run took 188 CPU-s at
+tt run by hand beside two others, 291, 219 and 243 in the runs of 89ba923, 4c7bb76 and
+8fe03d2. The phases are signoff's own wall-clock times; the rest of the run
 installs, builds the layouts and the co-simulation image, and runs pytest and the
 logic testbenches.
 
-| configuration, phase | what runs | wall time (s), 62c5793 | wall time (s), 89ba923 | wall time (s), 4c7bb76 |
+| configuration, phase | what runs | wall time (s), 62c5793 | wall time (s), 89ba923 | wall time (s), 8fe03d2 |
 |---|---|---|---|---|
-| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 84 | 73 | 74 |
+| quadrature: spec | 60 `quad` runs (20 samples at three corners) | 84 | 73 | 75 |
 | quadrature: drc, lvs, pex, lef, faults | the two drawn cells, one layout fault | 11 | 10 | 10 |
-| sscg: spec | every bench at every corner, sample and crossing | 2586 | 2033 | 1768 |
-| sscg: faults | four faults, each rerunning its row at every corner | 388 | 334 | 360 |
+| sscg: spec | every bench at every corner, sample and crossing | 2586 | 2033 | 1846 |
+| sscg: faults | four faults, each rerunning its row at every corner | 388 | 334 | 341 |
 
-The flow bench runs on one thread. In the run of 4c7bb76 it started about 11.5
-minutes into the spec phase (1077 s of its own wall time) and ended last, so it
+The flow bench runs on one thread. In the run of 8fe03d2 it started about 11.5
+minutes into the spec phase (1156 s of its own wall time) and ended last, so it
 sets the phase's length.
 
 Each bench's CPU comes from its own prints: `cpu_s` of every block bench run,
 and the `cpu` lines of the loop, model, spur, power, margin and flow benches
 (their ngspice, Verilator, OpenVAF, Yosys and OpenROAD children).
 
-| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 62c5793 | CPU-minutes, 89ba923 | CPU-minutes, 4c7bb76 |
+| bench | runs | CPU-minutes, ce03a23 (reference) | CPU-minutes, 62c5793 | CPU-minutes, 89ba923 | CPU-minutes, 8fe03d2 |
 |---|---|---|---|---|---|
-| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 83.1 (27.5, 25.7, 29.8) | 60.6 (20.1, 19.2, 21.3) | 44.5 (15.3, 13.9, 15.3) |
-| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 68.5 (21.6, 21.4, 25.5) | 45.1 (14.6, 15.0, 15.5) | 35.7 (11.8, 11.6, 12.4) |
-| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 79.4 (65 runs, 73 s a run) | 51.4 (65 runs, 47 s a run) | 49.7 (65 runs, 46 s a run) |
-| `flow` | no corners (its own slow and fast corners) | | 17.8 | 16.0 | 13.7 |
-| `spur` | tt, ss_hot, ff_cold | | 7.4 | 5.3 | 5.3 |
-| `power` | tt | | 5.5 | 4.8 | 3.8 |
-| `margin` | tt, ss_hot, ff_cold | | 2.9 | 2.9 | 2.1 |
-| `vco` | three corners, four crossings | 21.4 | 22.7 | 20.0 | 17.5 |
-| `counter` | three corners | 10.9 | 9.8 | 9.8 | 7.2 |
-| `quad` (quadrature) | 20 samples at three corners | 9.3 | 9.8 | 8.6 | 8.5 |
-| `mmd` | three corners, four crossings | 6.9 | 7.5 | 6.1 | 5.3 |
-| `pump` | three corners, four crossings | 4.0 | 3.9 | 3.5 | 3.0 |
-| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.4 | 2.2 | 1.7 |
-| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 9.2 | 7.9 | 8.5 |
-| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.7 | 1.6 | 1.7 |
-| fault `filter_r1_short` | `margin` at three corners | | 2.9 | 2.2 | 2.4 |
-| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 | 8.5 | 8.6 |
+| `loop` | tt, ss_hot, ff_cold | 74.2 (24.3, 22.6, 27.3) | 83.1 (27.5, 25.7, 29.8) | 60.6 (20.1, 19.2, 21.3) | 47.7 (16.1, 14.9, 16.6) |
+| `model` | tt, ss_hot, ff_cold | 68.0 (21.1, 21.1, 25.8) | 68.5 (21.6, 21.4, 25.5) | 45.1 (14.6, 15.0, 15.5) | 38.0 (12.4, 12.4, 13.1) |
+| `divider` | 20 samples at three corners, four crossings, tt | 58.4 (65 runs, 54 s a run) | 79.4 (65 runs, 73 s a run) | 51.4 (65 runs, 47 s a run) | 48.4 (65 runs, 45 s a run) |
+| `flow` | no corners (its own slow and fast corners) | | 17.8 | 16.0 | 14.9 |
+| `spur` | tt, ss_hot, ff_cold | | 7.4 | 5.3 | 5.2 |
+| `power` | tt | | 5.5 | 4.8 | 4.0 |
+| `margin` | tt, ss_hot, ff_cold | | 2.9 | 2.9 | 2.3 |
+| `vco` | three corners, four crossings | 21.4 | 22.7 | 20.0 | 18.2 |
+| `counter` | three corners | 10.9 | 9.8 | 9.8 | 8.1 |
+| `quad` (quadrature) | 20 samples at three corners | 9.3 | 9.8 | 8.6 | 8.7 |
+| `mmd` | three corners, four crossings | 6.9 | 7.5 | 6.1 | 5.7 |
+| `pump` | three corners, four crossings | 4.0 | 3.9 | 3.5 | 3.2 |
+| `vco_ripple`, `preset`, `bias`, `filter` | three corners, and four crossings for `bias` | 2.1 | 2.4 | 2.2 | 1.9 |
+| fault `band_switch_gate_tied` | `vco` at three corners | 9.8 | 9.2 | 7.9 | 8.2 |
+| fault `pump_steering_swapped` | `pump` at three corners | 1.9 | 1.7 | 1.6 | 1.6 |
+| fault `filter_r1_short` | `margin` at three corners | | 2.9 | 2.2 | 2.3 |
+| the rest, by difference | pytest, logic testbenches and the logic fault, layouts, co-simulation builds, signoff's own checks, the benches' Python | 3.4 | 4.4 | 8.5 | 8.7 |
 
-`make` on a fresh clone of 965c19c with an empty HOME, with nothing beside it,
-took 4.8 minutes of wall time and 11.8 CPU-minutes (`/usr/bin/time -v` of the
-whole `make`: the layouts, the co-simulation image and the loop bench at tt, which
-took 280 s of its own wall time), printed a line as each simulation started and
-ended, and gave the loop rows at tt as in the whole run (7.9 minutes and 19.2
-CPU-minutes after the run of 62c5793).
+`make` on a fresh clone of 8fe03d2 with an empty HOME, run after that commit's
+whole run with nothing beside it, took 5.5 minutes of wall time and 13.7
+CPU-minutes (`/usr/bin/time -v` of the whole `make`: the layouts, the
+co-simulation image and the loop bench at tt), printed a line as each simulation
+started and ended, and gave the loop rows at tt as in the whole run (4.8 minutes
+and 11.8 CPU-minutes on 965c19c, 7.9 and 19.2 after the run of 62c5793).
 
 ## Layout
 
