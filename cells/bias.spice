@@ -9,8 +9,9 @@ cw_enb enb vss 5f
 * constant-gm core, 25 uA a branch
 * PMOS gate line pg, NMOS gate line ng. Long pfet_01v8 devices have a threshold
 * near 1 V in these models, so every analog PMOS here is the lvt device.
-* 4:1 pair with 22.6 um of res_high_po_1p41 sets 25 uA; the mobility and
-* resistor shifts nearly cancel across the corners
+* 4:1 pair with 22.6 um of res_high_po_1p41 sets 25 uA, as 1/(mobility x R^2);
+* the mobility and resistor shifts nearly cancel at tt, ss_hot and ff_cold, and
+* add at the slow-cold and fast-hot crossings
 xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2 pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xrs src vss vss sky130_fd_pr__res_high_po_1p41 l=22.6

@@ -21,13 +21,14 @@ Features
 * 3.2 GHz LC VCO with 17 bands of a 16-element thermometer bank, 3.12 to
   3.28 GHz at every corner
 * four CMOS phases at 1.6 GHz, each for a 50 fF load, with at most 3.0 degrees
-  of quadrature error and 2 % of duty-cycle error
+  of quadrature error and 2 % of duty-cycle error, except for the quadrature
+  error with slow devices at -40 °C (see Known limits)
 * 100 MHz reference, integer N = 16 after the divide-by-2, or fractional with a
   15-bit fraction
 * triangle down-spread of 5000 ppm at 31.25 kHz, in four depths, for at least
   10 dB of peak reduction at 1 MHz RBW
-* current-steering charge pump, 200 to 400 uA, with its idle branch held at the
-  filter voltage by a unity-gain buffer
+* current-steering charge pump, 200 to 400 uA at the three corners, with its
+  idle branch held at the filter voltage by a unity-gain buffer
 * band search, Kvco count and pump trim after every reset, with no register
   write needed, and lock within 40 us
 * lock, loss-of-lock, no-clock and calibration-failure flags
@@ -409,7 +410,8 @@ drives it at 10 MHz.
      - ``TRIM`` [3:0]
      - rw
      - 4
-     - pump trim for ``trim_override``, Icp = 200 uA x (1 + TRIM/15)
+     - pump trim for ``trim_override``, Icp = 200 uA x (1 + TRIM/15) at tt,
+       ss_hot and ff_cold
    * - 0x04
      - ``lock`` [0], ``no_clock`` [1], ``cal_fail`` [2], ``ratio_error`` [3]
      - r
@@ -760,6 +762,21 @@ MMD, pump and preset buffer benches: fmin at most 3.092 GHz, fmax at least
 at most 0.06 degree and duty error at most 0.35 % at 3.2 GHz, pump mismatch at
 most 2.3 %, buffer settling at most 295 ns.
 
+The bias currents, and the pump current with them, take their stated values at
+tt, ss_hot and ff_cold, where the resistor corner offsets the temperature: the
+constant-gm reference's current goes as 1/(mobility x R²). Away from those
+corners the reference follows temperature, so at the slow-and-cold crossing
+(slow devices, resistors high, -40 °C) the pump current falls well short of 200
+to 400 uA, and at the fast-and-hot crossing (fast devices, resistors low,
+125 °C) the bias currents run well above their stated values. The trim is set
+from the counted VCO gain alone, so it corrects the VCO gain only, not the pump
+current. Of the crossing rows above, the VCO, MMD and pump benches feed their
+blocks from ideal sources of the stated currents; the divider bench, whose VCO,
+divide-by-2 and buffers run from the bias block, and the bias bench's preset
+buffer see the reference's own currents. The loop, model, margin, spur and power
+benches run at the three corners only, so lock, phase margin and jitter with the
+crossings' currents are not simulated.
+
 Jitter is an estimate. Device noise comes from ``.noise`` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is
 shaped by the loop. The reference, PFD, MMD and buffer terms are assumed edge
@@ -878,8 +895,8 @@ Blocks and ports
        low
    * - pump
      - up upb dn dnb trim3 ... trim0 ibias vcp en vdd vss
-     - current-steering pump, Icp = 200 uA x (1 + trim/15), dump node held at
-       vcp by a two-stage unity-gain buffer
+     - current-steering pump, Icp = 200 uA x (1 + trim/15) at tt, ss_hot and
+       ff_cold, dump node held at vcp by a two-stage unity-gain buffer
    * - lf
      - vcp vzero vctrl vpre pre_en vdd vss
      - R1 8.2 kohm, C1 80 pF, C2 4.4 pF, R3 5 kohm, C3 0.5 pF of MIM. The VCO
@@ -887,9 +904,10 @@ Blocks and ports
        varactor input. Transmission-gate presets to vpre
    * - bias
      - en ibias_vco ibias_cml ibias_cp vpre pre_sel1 pre_sel0 vdd vss
-     - constant-gm reference, 100 uA out of ibias_vco, 50 uA out of ibias_cp,
-       the ibias_cml gate line (unit nfet w=4 l=0.5 at 50 uA), preset taps
-       0.55, 0.85 and 1.15 V (pre_sel 00, 01, 10) through a unity-gain buffer
+     - constant-gm reference; at tt, ss_hot and ff_cold 100 uA out of
+       ibias_vco, 50 uA out of ibias_cp and the ibias_cml gate line (unit nfet
+       w=4 l=0.5 at 50 uA); preset taps 0.55, 0.85 and 1.15 V (pre_sel 00, 01,
+       10) through a unity-gain buffer
 
 ``ibias_vco`` and ``ibias_cp`` are currents sourced by the bias block into a
 diode-connected NMOS in the receiving block. ``ibias_cml`` is a gate voltage:
@@ -938,6 +956,14 @@ with the supply (0.52 to 1.21 V over the corners).
 
 Known limits
 ------------
+
+The quadrature error is not met with slow devices at -40 °C and 1.71 V. There
+one of CI's 20 mismatch samples reads 3.014 degrees against 3.0, their mean plus
+three sigma is 3.89 degrees, and normal fits put 11.3 % of parts beyond 3.0
+degrees; the duty-cycle error reads at most 1.22 % (``make quadrature-yield`` on
+commit 62c5793, ``divider`` bench, extracted). With fast devices at 125 °C and
+1.71 V the fitted share is 0.007 %. The crossing rows of the whole run hold
+nominal devices only and do not show this.
 
 The four phase buffers draw 10.43 mW at tt against their 9.6 mW budget
 (``divider`` bench, extracted). Buffers at two thirds of the tail current met the

@@ -427,3 +427,9 @@ Review of the quadrature landing
        CPU, the factor and the wall time.
      - README's cost section; ``ci_cpu`` in ``signoff/pending`` while a run
        stays over 250.
+   * - AE
+     - The datasheet stated the bias and pump currents unconditionally and
+       omitted the slow-cold quadrature miss.
+     - Currents stated at the three corners, with the crossings described in
+       words; the miss is in Known limits.
+     - No bench; ``make quadrature-yield`` for the miss.

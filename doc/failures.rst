@@ -28,6 +28,17 @@ Falling tap change took 328 ns at ss_hot
   Near 0.55 V only the PMOS half works, and its Gm was low. Cross-coupled loads
   and 20 pF on the output brought it under 300 ns and saved about 190 uW.
 
+Bias and pump currents stated for every condition
+  The datasheet gave 100 and 50 uA out of the bias block and 200 to 400 uA of
+  pump current without conditions. The constant-gm reference's current goes as
+  1/(mobility x R²). The corners pair slow devices and high resistors with
+  125 °C and fast devices and low resistors with -40 °C, so the shifts cancel
+  there, but at the crossings they add, and the trim, set from the VCO gain,
+  does not correct the pump. No bench showed it: the pump bench feeds an ideal
+  50 uA, and the bias bench's crossing rows judge only the preset buffer. The
+  datasheet now states these currents at the three corners only and says in
+  words what happens away from them.
+
 VCO
 ---
 
