@@ -762,25 +762,21 @@ MMD, pump and preset buffer benches: fmin at most 3.092 GHz, fmax at least
 at most 0.06 degree and duty error at most 0.35 % at 3.2 GHz, pump mismatch at
 most 2.3 %, buffer settling at most 295 ns.
 
-The bias currents, and the pump current with them, take their stated values at
-tt, ss_hot and ff_cold, where the resistor corner offsets the temperature: the
-constant-gm reference's current goes as 1/(mobility x R²). Away from those
-corners the reference follows temperature, so at the slow-and-cold crossing
-(slow devices, resistors high, -40 °C) the pump current falls well short of 200
-to 400 uA, and at the fast-and-hot crossing (fast devices, resistors low,
-125 °C) the bias currents run well above their stated values. The ``bias`` bench
-reads ibias_vco and ibias_cp into diode loads at 59.2 and 29.6 uA at the
+The bias currents take their stated values at tt, ss_hot and ff_cold, where the
+resistor corner offsets the temperature: the constant-gm reference's current
+goes as 1/(mobility x R²). At the crossings the two shifts add. The ``bias``
+bench reads ibias_vco and ibias_cp into diode loads at 59.2 and 29.6 uA at the
 slow-and-cold crossing at 1.71 V (63.7 and 31.9 uA at 1.89 V) and at 184.6 and
 92.3 uA at the fast-and-hot crossing at 1.89 V (174.1 and 87.1 uA at 1.71 V),
 against 100.5 and 50.2 uA at tt (schematic, whole run of commit fb4aa25). The
-pump mirrors ibias_cp, so its current moves with it. The trim is set from the
-counted VCO gain alone, so it corrects the VCO gain only, not the pump current.
-Of the crossing rows above, the VCO, MMD and pump benches feed their blocks from
-ideal sources of the stated currents; the divider bench, whose VCO, divide-by-2
-and buffers run from the bias block, and the bias bench's preset buffer see the
-reference's own currents. The loop, model, margin, spur and power benches run at
-the three corners only, so lock, phase margin and jitter with the crossings'
-currents are not simulated.
+pump mirrors ibias_cp, so it falls well short of 200 to 400 uA at the
+slow-and-cold crossing and runs above it at the fast-and-hot one, and the trim,
+set from the counted VCO gain alone, does not correct it. Of the crossing rows above, the VCO, MMD and pump benches feed their
+blocks from ideal sources of the stated currents; the divider bench, whose VCO,
+divide-by-2 and buffers run from the bias block, and the bias bench's preset
+buffer see the reference's own currents. The loop, model, margin, spur and power
+benches run at the three corners only, so lock, phase margin and jitter with the
+crossings' currents are not simulated.
 
 Jitter is an estimate. Device noise comes from ``.noise`` at points of the
 oscillator's cycle, weighted by impulse sensitivities from charge kicks, and is

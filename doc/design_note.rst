@@ -276,9 +276,9 @@ Our pump works the same way. The source and the sink are cascoded arrays of
 200 uA x (1 + trim/15), 200 to 400 uA at tt, ss_hot and ff_cold (the datasheet,
 Electrical characteristics, says what happens at the crossings), and both run
 all the time. ``up`` and ``dn`` steer them into vcp, and ``upb`` and ``dnb``
-into the dump node. A
-two-stage unity-gain buffer (a low-threshold NMOS pair on a 20 uA tail, a second
-stage of 60 uA and 1 pF of Miller capacitance) holds the dump node at vcp. The
+into the dump node. A two-stage unity-gain buffer (a low-threshold NMOS pair on
+a 20 uA tail, a second stage of 60 uA and 1 pF of Miller capacitance) holds the
+dump node at vcp. The
 mismatch between the up and down currents flows out through this buffer, so its
 output resistance sets the dump node's offset. That offset trades charge between
 the switch nodes and vcp every cycle, and with a single stage the charge of a

@@ -430,6 +430,6 @@ Review of the quadrature landing
    * - AE
      - The datasheet stated the bias and pump currents unconditionally and
        omitted the slow-cold quadrature miss.
-     - Currents stated at the three corners, with the crossings described in
-       words; the miss is in Known limits.
+     - Currents stated at the three corners, with the bias bench's crossing
+       figures; the miss is in Known limits.
      - No bench; ``make quadrature-yield`` for the miss.

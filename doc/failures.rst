@@ -36,8 +36,8 @@ Bias and pump currents stated for every condition
   there, but at the crossings they add, and the trim, set from the VCO gain,
   does not correct the pump. No bench showed it: the pump bench feeds an ideal
   50 uA, and the bias bench's crossing rows judge only the preset buffer. The
-  datasheet now states these currents at the three corners only and says in
-  words what happens away from them.
+  datasheet now states these currents at the three corners only and gives the
+  bias bench's currents at the crossings.
 
 VCO
 ---
